@@ -1,0 +1,56 @@
+* popmix top: leaf cells and estimated wire loads
+
+* estimated wire loads, one subcircuit per block, removed once the block is drawn
+.subckt popmix_lo_chain_wires php phn vss
+cphp php vss 8f
+cphn phn vss 8f
+.ends popmix_lo_chain_wires
+
+.subckt popmix_lo_final_wires lop lon vss
+clop lop vss 25f
+clon lon vss 25f
+.ends popmix_lo_final_wires
+
+.subckt popmix_switch_quad_wires rfp rfn bbp bbn vss
+crfp rfp vss 60f
+crfn rfn vss 60f
+cbbp bbp vss 20f
+cbbn bbn vss 20f
+.ends popmix_switch_quad_wires
+
+.subckt popmix_ota_wires outp outn vss
+coutp outp vss 40f
+coutn outn vss 40f
+.ends popmix_ota_wires
+
+.subckt popmix_trim_dac_wires bbp bbn vss
+cbbp bbp vss 15f
+cbbn bbn vss 15f
+.ends popmix_trim_dac_wires
+
+.subckt popmix_comparator_wires cmp vss
+ccmp cmp vss 10f
+.ends popmix_comparator_wires
+
+.subckt popmix rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd vss
+
+* lo path
+xlochain lo_in_p lo_in_n php phn vdd vss popmix_lo_chain
+xlofinal php phn lop lon vdd vss popmix_lo_final
+xquad rfp rfn lop lon bbp bbn vss popmix_switch_quad
+
+* baseband
+xbb bbp bbn outp outn vss popmix_baseband
+xota bbp bbn outp outn vcm iota vdd vss popmix_ota
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 bbp bbn itrim vdd vss popmix_trim_dac
+xcmp outp outn cmp_clk cmp vdd vss popmix_comparator
+xbias ibias vcm iota itrim vdd vss popmix_bias
+
+* wires
+xwchain php phn vss popmix_lo_chain_wires
+xwfinal lop lon vss popmix_lo_final_wires
+xwquad rfp rfn bbp bbn vss popmix_switch_quad_wires
+xwota outp outn vss popmix_ota_wires
+xwtrim bbp bbn vss popmix_trim_dac_wires
+xwcmp cmp vss popmix_comparator_wires
+.ends popmix
