@@ -1,5 +1,6 @@
 popmix rx: conversion gain, s11 and power with the lo running
 .include cells/popmix.spice
+.option klu
 
 .param f_if=1e6
 .param f_rf={f_lo+f_if}
@@ -41,7 +42,7 @@ x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk
 .save v(rfp) v(rfn) v(outp) v(outn) v(vdd) i(vip) i(vin) i(vdd)
 
 .control
-tran 25p 1.5u 0.5u 25p
+tran 25p 1.5u 0.45u 25p
 let vport = v(rfp) - v(rfn)
 let iport = (i(vip) - i(vin)) / 2
 let vout = v(outp) - v(outn)

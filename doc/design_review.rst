@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan of popmix was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan found three more cases. Each finding is kept here in the project's terms, with its severity, the fix that was made and the test or run that covers it. Severity is high where a row could pass on a receiver that does not work, and medium where a figure is misstated.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A trim DAC that only moves current from one OTA input to the other spans half the range that is needed (about 3.7 mV each way at ff_cold), so a 5 mV offset saturates the search and leaves more than 2 mV.
+     - high
+     - Push-pull bits (each bit sources into one input and sinks the same current from the other), giving about 9 mV each way at tt and 7.3 mV at ff_cold, with no common-mode current. popmix_cal raises cal_sat when every decision went one way.
+     - residual_offset at four corners with 8 samples, offset_before_trim printed, and the logic testbench cases beyond both ends of the range, which expect cal_sat.
+   * - 2
+     - The low-noise input pair needs a gm near 27 mS, so 100 MHz of GBW needs about 40 pF of Miller capacitance a side. The right-half-plane zero then falls near 20 MHz, and a common-mode loop crossing at 25 MHz or more keeps little margin at ss_hot.
+     - high
+     - Cc about 40 pF a side with a nulling resistor of at least 1/gm2 at ss_hot, common-mode crossover at most 0.3 of the second pole.
+     - loop_phase_margin and cmfb_phase_margin at four corners.
+   * - 3
+     - A start-up bench judged against its own last sample reads zero for a CMFB stuck at a rail. With the 10 kHz coupling of the on-state network nothing settles within the run either.
+     - high
+     - Settled means the output common mode within 5 mV of the vcm node, the differential output within 5 mV of zero and the input tail current within 10% of its design value. A run that is still unsettled at its end prints no figure. Transient benches use the 100 pF application coupling.
+     - startup at four corners, and the planted CMFB sign fault, which must fail it.
+   * - 4
+     - Calibration was never judged on transistors. With the comparator inputs swapped the search runs to a rail and leaves about 100 mV at the output, while the small tone still converts with full gain.
+     - high
+     - The chain bench prints its gain only when cal_done rose before the tone, cal_sat stayed low and the output offset after calibration is within 40 mV.
+     - function_typical and function, and the planted comparator-polarity fault, which must fail function_typical.
+   * - 5
+     - A DAC of 63 unit cells triples the transistor count and every transient with it, and the trim bench with four settling phases a sample does not fit in CI.
+     - high
+     - One instance per bit with m equal to mult, trim in two transients, 0.5 us of settling in rx, faults on rows with few runs.
+     - CPU time per bench and the CI wall time, recorded in the README.
+   * - 6
+     - The noise estimate dropped the factor (1 + (R + RB)/Rf_diff)^2 on the OTA and DAC terms, and .noise gives the source its noise at the corner temperature while F divides by kT0.
+     - medium
+     - The source resistor is held at 290 K in the noise deck, G is the on-state gain from the source EMF in the same deck, and the OTA target is 1.05 nV/rtHz at tt and 1.25 at ss_hot.
+     - noise_figure at four corners.
+   * - 7
+     - A pfet_01v8 pair at a 0.5 V input leaves about 60 mV for its tail source at 1.71 V and ss_cold.
+     - high
+     - The OTA input pair, the CMFB sense pair and the comparator input pair are pfet_01v8_lvt.
+     - Every row at ss_cold, and the tail-current condition of startup at ss_cold.
+   * - 8
+     - The shunt relation with 8/pi^2 holds for a coherent two-tone input. For one tone into this one-channel mixer the image is re-radiated too and the factor is 4/pi^2, so sizing from the two-tone form misplaces the match by a factor of four.
+     - high
+     - The design is sized from the single-tone form. The match comes from Rsw and the small input resistance of the transimpedance stage.
+     - doc/error_budget.rst, beside the rx runs at typical.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The OTA has a second stable state with its outputs at vdd. The inputs follow the outputs through Rf, the PMOS pair turns off, the second stage turns off and its PMOS loads hold the outputs high. A slow ramp or a brown-out can lead there.
+     - high
+     - STARTUP_FIX
+     - startup_slow and startup_high, rows of the project's own at four corners.
+   * - 10
+     - No transistor bench gives the calibration an offset that it must correct. Both benches sat near mid-code, so swapped DAC bits or a search that never moves would pass.
+     - high
+     - The chain bench injects a known offset at the OTA input, and the trim bench injects a known offset of either sign in every sample and reports how far the chosen code lies from the code that the measured offset predicts.
+     - function rows with the injected offset, and code_error_lsb in trim.
+   * - 11
+     - With the LO stopped one switch pair conducts and the port is coupled through 100 pF, so the feedback factor is one at DC and the differential loop keeps about 20 degrees of margin. The on-state network of the loop bench passes 10 kHz and does not show it.
+     - high
+     - LOOP_FIX
+     - loop_static, a row of the project's own at four corners, to the same 55 degree limit.
