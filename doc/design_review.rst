@@ -71,15 +71,15 @@ Cases from the second reading
    * - 9
      - The OTA has a second stable state with its outputs at vdd. The inputs follow the outputs through Rf, the PMOS pair turns off, the second stage turns off and its PMOS loads hold the outputs high. A slow ramp or a brown-out can lead there.
      - high
-     - STARTUP_FIX
+     - Every first-stage load of the OTA is under common-mode control, so the CMFB can turn the whole pull-down off, and two start-up devices (xm15, xm16) pull the first-stage outputs up when the output common mode sits far above vcm, which turns the second stage on again. Without them the outputs stayed at vdd for the whole run at ss_cold.
      - startup_slow and startup_high, rows of the project's own at four corners.
    * - 10
      - No transistor bench gives the calibration an offset that it must correct. Both benches sat near mid-code, so swapped DAC bits or a search that never moves would pass.
      - high
-     - The chain bench injects a known offset at the OTA input, and the trim bench injects a known offset of either sign in every sample and reports how far the chosen code lies from the code that the measured offset predicts.
-     - function rows with the injected offset, and code_error_lsb in trim.
+     - The chain bench injects 40 uA into one OTA input and out of the other (12.5 codes, about 3.6 mV at the input), with either sign, and requires the calibrated code within 1.5 codes of the code that this predicts. The trim bench injects +4, -4, +6 or -6 mV in series with one OTA input in every sample and reports how far the chosen code lies from the code that the measured offset, the injection and the step predict.
+     - function, function_negative_offset, calibration_code and calibration_code_negative_offset on the chain bench, and residual_offset with the injection in trim.
    * - 11
      - With the LO stopped one switch pair conducts and the port is coupled through 100 pF, so the feedback factor is one at DC and the differential loop keeps about 20 degrees of margin. The on-state network of the loop bench passes 10 kHz and does not show it.
      - high
-     - LOOP_FIX
+     - A 9.7 pF capacitor across each Rf sets the feedback factor at high frequency. Without it the loop kept 43 to 50 degrees over the corners with the LO static, and with it 74 to 94 degrees. The baseband bandwidth falls to 3.1 MHz at tt and 2.5 MHz at ss_hot, above the 2 MHz limit.
      - loop_static, a row of the project's own at four corners, to the same 55 degree limit.
