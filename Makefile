@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl rx test test-tools test-logic signoff pending clean
+.PHONY: all rtl rx budget test test-tools test-logic signoff pending clean
 
 all: rtl rx
 
@@ -13,6 +13,9 @@ build/popmix_cal.vvp: rtl/popmix_cal.sv
 
 rx: rtl
 	signoff sim signoff/popmix.toml rx --corner tt -j $(JOBS)
+
+budget:
+	signoff sim signoff/popmix.toml rx_capacitive --corner tt --at f_lo=915e6 -j $(JOBS)
 
 test: test-tools test-logic signoff pending
 	@echo "make test: 3 passed, 0 failed (tone extraction tests, logic testbench, signoff run)"

@@ -53,4 +53,41 @@ with alpha_2 = 8/pi^2, a double-sideband figure. The terms are the source's nois
 Figures at typical
 ------------------
 
-BUDGET_TABLE
+The relations are evaluated with the typical figures of the first-cut circuit: Rsw = 21.6 ohm (a DC sweep of one switch at vgs = vdd - 0.5 V), Ra = 50 ohm, Rf_diff = 2 kohm, and RB = Rf_diff/(1 + A) = 0.3 + j23.3 ohm at 1 MHz from a loaded GBW of about 86 MHz. e_n = 1.26 nV/rtHz is the OTA's differential input noise at 1 MHz from a .noise run of the OTA alone at tt, and the trim DAC term is taken as 0.1. The ngspice figures come from the rx and noise benches of `signoff run signoff/popmix.toml` at tt, on the schematic, with the LO at 915 MHz. The capacitive-baseband figure comes from the rx_capacitive bench (`make budget`), which drives the receiver's LO path and quad into the two 20 pF baseband capacitors alone, with no OTA and no Rf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - One tone (4/pi^2)
+     - Two tones (8/pi^2)
+     - ngspice
+   * - Rsh, ohm
+     - 63.5
+     - 399
+     -
+   * - Rin at the tone, ohm
+     - 44.7 + j9.2
+     - 44.3 + j18.8
+     -
+   * - S11, dB
+     - -19.0
+     - -13.8
+     - -21.5
+   * - Rin with a capacitive baseband only, ohm
+     - 107
+     - 442
+     -
+   * - S11 with a capacitive baseband only, dB
+     - -8.8
+     - -2.0
+     - -6.35
+   * - conversion gain, dB
+     - 28.8
+     - 28.4
+     - 27.3
+
+The single-tone form lies within 2.5 dB of ngspice for S11, and the two-tone form misses it by nearly 8 dB, so the design is sized from the single-tone form. The two forms differ far more when RB is large. With a capacitive baseband alone ngspice gives -6.35 dB, near the single-tone -8.8 dB and far from the two-tone -2.0 dB. ngspice shows a higher Rin than the relation there, and a conversion gain 1.5 dB below it with the OTA in place. The relations assume instant switching, while the LO edges at the quad gates take about 60 ps of each 546 ps half period at tt. Whether the edges account for both differences was not simulated on its own.
+
+The double-sideband noise figure from the relation is 7.2 dB at tt, against 7.10 dB from the noise bench (an estimate too). The terms are 0.23 for the source's noise at the LO harmonics, 1.10 for the switches, 0.12 for Rf, 2.68 for the OTA and 0.1 for the DAC, so F = 5.24. The OTA term is the largest, because the input pair reached 1.26 nV/rtHz against the first-cut target of 1.05.
+
