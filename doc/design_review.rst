@@ -23,7 +23,7 @@ Findings of the plan review
    * - 2
      - The low-noise input pair needs a gm near 27 mS, so 100 MHz of GBW needs about 40 pF of Miller capacitance a side. The right-half-plane zero then falls near 20 MHz, and a common-mode loop crossing at 25 MHz or more keeps little margin at ss_hot.
      - high
-     - Cc about 40 pF a side with a nulling resistor of at least 1/gm2 at ss_hot, common-mode crossover at most 0.3 of the second pole.
+     - Miller capacitors of 33 pF a side with nulling resistors of about 300 ohm, above 1/gm2 (117 ohm at ss_hot). The common-mode loop keeps 63.9 degrees at its worst corner (ff_cold) after the capacitors across its sense resistors were raised to 1 pF.
      - loop_phase_margin and cmfb_phase_margin at four corners.
    * - 3
      - A start-up bench judged against its own last sample reads zero for a CMFB stuck at a rail. With the 10 kHz coupling of the on-state network nothing settles within the run either.
@@ -43,8 +43,8 @@ Findings of the plan review
    * - 6
      - The noise estimate dropped the factor (1 + (R + RB)/Rf_diff)^2 on the OTA and DAC terms, and .noise gives the source its noise at the corner temperature while F divides by kT0.
      - medium
-     - The source resistor is held at 290 K in the noise deck, G is the on-state gain from the source EMF in the same deck, and the OTA target is 1.05 nV/rtHz at tt and 1.25 at ss_hot.
-     - noise_figure at four corners.
+     - The source resistor is held at 290 K in the noise deck, G is the on-state gain from the source EMF in the same deck, and the formula in doc/error_budget.rst carries the missing factor. The OTA reached 1.26 nV/rtHz at tt and 1.47 at ss_hot against targets of 1.05 and 1.25, and the row is still met (8.36 dB at ss_hot).
+     - noise_figure at four corners. Each noise run prints its figure only when the source resistors' output noise equals 4kT0 Ra G^2 within 1% and the poly feedback resistor makes noise.
    * - 7
      - A pfet_01v8 pair at a 0.5 V input leaves about 60 mV for its tail source at 1.71 V and ss_cold.
      - high

@@ -147,3 +147,35 @@ Tone extractor accepted coarse transient grids
 
 The first tone extractor accepted any grid with ten samples per RF period on average and no step above a quarter period. Linear interpolation scales a tone by about 1 - (pi h / T)^2 / 3 for a step h, which is 2 dB at a quarter period, so a coarse run could have passed with a wrong gain. The largest step is now a twentieth of the RF period (0.07 dB at most), which the receiver benches meet with their 25 ps maximum step.
 
+First-cut targets not met
+-------------------------
+
+The architecture's first-cut targets are met where the table below does not list them. Every binding row of the specification is met on the schematic at the four corners. Figures come from `signoff sim` runs at one corner each, or from private runs of one block where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Reached
+     - Change and reason
+   * - OTA e_n 1.05 nV/rtHz at tt, 1.25 at ss_hot
+     - 1.26 and 1.47 (OTA alone, .noise)
+     - The pair is 4800 um by 0.6 um at 2.9 mA. More width or current costs power that the 12 mW row leaves little room for (10.6 mW at tt), and the noise row is met with 0.6 dB to spare at ss_hot.
+   * - OTA DC gain 60 dB
+     - 57 dB at tt, 52.8 dB at ss_hot (OTA alone)
+     - Cascodes on the pair drains raised it from 42 dB. The residual offset and gain rows are met, so it was left there.
+   * - GBW 100 MHz, Cc near 40 pF a side
+     - about 86 MHz at tt with the load, Cc 33 pF
+     - Both loops keep 64 deg or more at every corner with 33 pF.
+   * - stretch noise figure 6 dB at tt
+     - 7.10 dB estimate
+     - The OTA term (2.7 of F = 5.2) follows from the e_n above. 200 ohm of load degeneration gained 0.1 dB but moved the output common mode 9.7 mV at ss_hot.
+   * - LO chain and final 2.0 mW
+     - 2.35 mW at 928 MHz, tt
+     - The quad gates take 0.81 mW. A smaller final stage saved 0.15 mW but gave 62 to 66 ps edges.
+   * - LO crossing at or below about 1.0 V
+     - 0.96 V at ss_hot nominal, 1.08 V in one of 12 mismatch samples
+     - Lowering it further costs duty at ss_cold, which is 48.8%.
+   * - CPU of chain (6 min) and trim (2.5 min) per run
+     - chain 12 to 15 min, trim 2.7 to 3.8 min
+     - The LO needs about 45 to 95 accepted points per period whatever the maximum step. KLU in rx and chain saved 18%, while a larger maximum step and looser trtol saved nothing. The whole CI run takes 48 minutes against the 30-minute aim.

@@ -90,7 +90,8 @@ Every bench is a plain ngspice deck in benches/ except trim, which is a command 
 | loop, loop_static | dm_pm_deg, cm_pm_deg | 4 each | 3 to 5 s |
 | noise | nf_dsb_db (an estimate) | 4 | 2 to 4 s |
 | startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 7 s, 19 s, 6 s |
-| lo, comparator, dac | characterisation figures of the LO path, comparator and DAC, with no rows | 4 each | 5 s, 23 s, 5 s |
+| lo, comparator, dac | characterisation figures of the LO path, comparator and DAC | none (no row uses them), run by `signoff sim` | 5 s, 23 s, 5 s |
+| rx_capacitive | s11_db of the LO path and quad into C_BB alone, for doc/error_budget.rst | none, run by `make budget` | 30 s |
 
-The whole `.ci/run` on a clean clone took 54 minutes of wall time on 8 cores (242 CPU minutes): 40 minutes for the rows and 14 minutes for the planted faults, most of it the chain runs, which start last. That is over the 30-minute aim and within the 120-minute limit.
+The whole `.ci/run` on a clean clone took 48 minutes of wall time on 8 cores (234 CPU minutes): 36 minutes for the rows and 12 minutes for the planted faults, most of it the chain runs, which start last. That is over the 30-minute aim and within the 120-minute limit. Its verdict was SIGNOFF OPEN: every built row met, both faults caught, and every failing item on the pending list.
 
