@@ -1,35 +1,33 @@
-popmix chain: whole receiver calibrates through popmix_cal, then converts a tone
+popmix chain: whole receiver from a supply ramp, calibrates through popmix_cal, then converts a tone
 .include cells/popmix.spice
 .option klu
 
 .param f_lo=915e6
 .param f_if=1e6
-.param f_rf={f_lo+f_if}
 .param a_emf=6.325e-3
-.param t_lo={1/f_lo}
-.param t_tone=2.35u
 * offset injected at the ota inputs: 40 uA into bbp and out of bbn is 12.5 codes, about 3.6 mV at the input
 .param inj_ua=40
 
+* sequence: supply and bias ramp over 1 us. cal_en comes 2 us after the ramp, the time at which the
+* startup row holds the receiver and the trim dac settled, and the lo starts with it. the first
+* decision falls 9 clocks later, 6 baseband time constants after the lo starts. the search ends 39
+* clocks after cal_en, and the tone follows with 0.25 us to settle and a 1 us window.
+.param ramp=1u
+.param cal_start=3u
+.param lo_start=3u
+.param tone_start=5.05u
+.param run_end=6.3u
+.csparam cal_start={cal_start}
+.csparam tone_start={tone_start}
+.csparam run_end={run_end}
+.csparam vsup={vdd}
+
 * supply and bias
-vdd vdd 0 {vdd}
-iib vdd ibias 50u
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+iib vdd ibias pwl(0 0 {ramp} 50u)
 
-* lo from the synthesiser: cmos clock, 50 ohm source, 50 ps edges
-vlop lop_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
-vlon lon_src 0 pulse({vdd} 0 0 50p 50p {t_lo/2-50p} {t_lo})
-rlop lop_src lo_in_p 50
-rlon lon_src lo_in_n 50
-
-* antenna quiet until the search is over, then a -40 dBm tone
-vsp sp 0 dc 0 sin(0 {a_emf/2} {f_rf} {t_tone})
-vsn sn 0 dc 0 sin(0 {-a_emf/2} {f_rf} {t_tone})
-rsp sp ap 25
-rsn sn an 25
-csp ap apc 100p
-csn an anc 100p
-vip apc rfp 0
-vin anc rfn 0
+* lo and antenna
+.include benches/receiver_sources.inc
 
 * calibration logic
 .model popmix_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/popmix_cal.vvp"] delay=20p
@@ -47,40 +45,55 @@ rtrim2 trim2_a trim2 500
 rtrim1 trim1_a trim1 500
 rtrim0 trim0_a trim0 500
 
-* 20 MHz clock for the comparator and the logic, reset, enable at 0.3 us
+* 20 MHz clock for the comparator and the logic, reset released at 0.5 us, enable at cal_start
 vclk clk_a 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 rclk clk_a cmp_clk 200
-vrst cal_rst_a 0 pwl(0 0 100n 0 100.1n {vdd})
-ven cal_en_a 0 pwl(0 0 300n 0 300.1n {vdd})
+vrst cal_rst_a 0 pwl(0 0 500n 0 500.1n {vdd})
+ven cal_en_a 0 pwl(0 0 {cal_start} 0 {cal_start+0.1n} {vdd})
 
 x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
 iinj x1.bbn x1.bbp {inj_ua*1u}
 vinj inj_probe 0 {inj_ua}
 
-.save v(rfp) v(rfn) v(outp) v(outn) i(vip) i(vin) v(inj_probe) v(cal_done) v(cal_sat) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(vdd)
+* trim dac full scale, from which the code step is taken
+.save @m.x1.xtrim.xm8.msky130_fd_pr__pfet_01v8[id] @m.x1.xtrim.xm16.msky130_fd_pr__pfet_01v8[id]
+.save @m.x1.xtrim.xm24.msky130_fd_pr__pfet_01v8[id] @m.x1.xtrim.xm32.msky130_fd_pr__pfet_01v8[id]
+.save @m.x1.xtrim.xm40.msky130_fd_pr__pfet_01v8[id] @m.x1.xtrim.xm48.msky130_fd_pr__pfet_01v8[id]
+.save v(rfp) v(rfn) v(outp) v(outn) i(vip) i(vin) v(inj_probe) v(cal_done) v(cal_sat)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 .control
-tran 25p 3.6u 0 25p
+* 50 ps steps at most: tools/tone.tcl needs a twentieth of the rf period
+tran 50p $&run_end 0 50p
 let vport = v(rfp) - v(rfn)
 let iport = (i(vip) - i(vin)) / 2
 let vout = v(outp) - v(outn)
-let code_v = (32*v(trim5) + 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
+let code_v = (32*v(trim5) + 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / vsup
+let window_start = tone_start - 0.1e-6
+let code_time = run_end - 1e-9
 
 * judged only after a finished, unsaturated search that leaves the output within 40 mV
-meas tran done_at_tone find v(cal_done) at=2.35u
-meas tran sat_peak max v(cal_sat) from=0 to=3.6u
-meas tran offset_v avg vout from=2.25u to=2.35u
-meas tran code_end find code_v at=3.6u
+meas tran done_at_tone find v(cal_done) at=$&tone_start
+meas tran sat_peak max v(cal_sat) from=$&cal_start to=$&run_end
+meas tran offset_v avg vout from=$&window_start to=$&tone_start
+meas tran code_end find code_v at=$&code_time
+
+* predicted code: the dac moves 2 units between the inputs per code, and the unit is the full scale
+* over 63, taken from this run
+let full_scale = abs(@m.x1.xtrim.xm8.msky130_fd_pr__pfet_01v8[id] + @m.x1.xtrim.xm16.msky130_fd_pr__pfet_01v8[id] + @m.x1.xtrim.xm24.msky130_fd_pr__pfet_01v8[id] + @m.x1.xtrim.xm32.msky130_fd_pr__pfet_01v8[id] + @m.x1.xtrim.xm40.msky130_fd_pr__pfet_01v8[id] + @m.x1.xtrim.xm48.msky130_fd_pr__pfet_01v8[id])
+meas tran full_scale_end find full_scale at=$&tone_start
+let step_ua = 2 * full_scale_end / 63 * 1e6
 let code = floor(code_end + 0.5)
 let offset_mv = offset_v * 1e3
-let code_expected = 31.5 - v(inj_probe)[0] / 3.2
+let code_expected = 31.5 - v(inj_probe)[0] / step_ua
 let code_error_lsb = abs(code - code_expected)
 echo "code = $&code"
 echo "code_error_lsb = $&code_error_lsb"
 echo "offset_mv = $&offset_mv"
+echo "step_ua = $&step_ua"
 if (done_at_tone > 0.9) & (sat_peak < 0.9) & (abs(offset_v) < 0.04)
-  meas tran done_time when v(cal_done)=0.9 rise=1
-  let cal_us = (done_time - 300.05e-9) * 1e6
+  meas tran done_time when v(cal_done)=0.9 rise=1 from=$&cal_start
+  let cal_us = (done_time - cal_start - 0.05e-9) * 1e6
   echo "cal_us = $&cal_us"
   set wr_singlescale
   set wr_vecnames

@@ -22,7 +22,9 @@ rinp sp_s inp 1k
 rinn sn_s inn 1k
 
 xcmp inp inn clk out vdd 0 popmix_comparator
-xwin inp inn 0 popmix_ota_wires
+* wiring of the ota outputs as extracted, about 40 fF a side
+cwinp inp 0 40f
+cwinn inn 0 40f
 xwout out 0 popmix_comparator_wires
 
 .include cells/popmix.spice

@@ -21,8 +21,6 @@ xlochain lo_in_p lo_in_n php phn vdd_lo 0 popmix_lo_chain
 xlofinal php phn lop lon vdd_lo 0 popmix_lo_final
 xquad rfp rfn lop lon bbp bbn 0 popmix_switch_quad
 xwchain php phn 0 popmix_lo_chain_wires
-xwfinal lop lon 0 popmix_lo_final_wires
-xwquad rfp rfn bbp bbn 0 popmix_switch_quad_wires
 
 * quad terminals: quiet 50 ohm port, baseband held at the common mode
 crfp rfp sp 100p

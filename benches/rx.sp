@@ -3,30 +3,18 @@ popmix rx: conversion gain, s11 and power with the lo running
 .option klu
 
 .param f_if=1e6
-.param f_rf={f_lo+f_if}
 * -40 dBm available from 50 ohm: 6.32 mV emf amplitude
 .param a_emf=6.325e-3
-.param t_lo={1/f_lo}
+* lo and tone from time zero
+.param lo_start=0
+.param tone_start=0
 
 * supply and bias
 vdd vdd 0 {vdd}
 iib vdd ibias 50u
 
-* lo from the synthesiser: cmos clock, 50 ohm source, 50 ps edges
-vlop lop_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
-vlon lon_src 0 pulse({vdd} 0 0 50p 50p {t_lo/2-50p} {t_lo})
-rlop lop_src lo_in_p 50
-rlon lon_src lo_in_n 50
-
-* antenna: 50 ohm differential source, 100 pF application coupling each side
-vsp sp 0 dc 0 sin(0 {a_emf/2} {f_rf})
-vsn sn 0 dc 0 sin(0 {-a_emf/2} {f_rf})
-rsp sp ap 25
-rsn sn an 25
-csp ap apc 100p
-csn an anc 100p
-vip apc rfp 0
-vin anc rfn 0
+* lo and antenna
+.include benches/receiver_sources.inc
 
 * trim at mid-code, comparator strobed at 20 MHz
 vt5 trim5 0 {vdd}

@@ -31,30 +31,12 @@ vclk cmp_clk 0 0
 
 x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
 
-.save v(outp) v(outn) v(x1.vcm) @m.x1.xota.xm2.msky130_fd_pr__pfet_01v8[id]
-
+* the trim dac's power-on bypass does not run again here, and its filters take several us to
+* recover, so only the ota is judged
 .control
-tran 2n 6u 0 2n
-
-* settled: common mode and difference within 5 mV, tail within 10% of its 3 mA
-let cm_error = abs((v(outp) + v(outn)) / 2 - v(x1.vcm))
-let dm_error = abs(v(outp) - v(outn))
-let tail_error = abs(abs(@m.x1.xota.xm2.msky130_fd_pr__pfet_01v8[id]) / 3e-3 - 1)
-let failing = (cm_error gt 5e-3) or (dm_error gt 5e-3) or (tail_error gt 0.1)
-
-* last failing time after the release, or nothing if still failing at the end
-let last = length(failing) - 1
-let fail_time = failing * time
-let settle_ns = vecmax(fail_time) * 1e9
-if settle_ns lt 0
-  let settle_ns = 0
-end
-if failing[last] eq 0
-  print settle_ns
-end
-let end_cm_mv = cm_error[last] * 1e3
-let end_dm_mv = dm_error[last] * 1e3
-let end_tail_pct = tail_error[last] * 100
-echo "end of run: common-mode error $&end_cm_mv mV, difference $&end_dm_mv mV, tail error $&end_tail_pct %"
+set run_to = 6u
+set judge_from = 0
+set judge_dac = 0
 .endc
+.include benches/settle.inc
 .end

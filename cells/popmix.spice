@@ -1,27 +1,10 @@
 * popmix top: leaf cells and estimated wire loads
 
-* estimated wire loads, one subcircuit per block, removed once the block is drawn
+* estimated wire loads of the blocks not drawn
 .subckt popmix_lo_chain_wires php phn vss
 cphp php vss 8f
 cphn phn vss 8f
 .ends popmix_lo_chain_wires
-
-.subckt popmix_lo_final_wires lop lon vss
-clop lop vss 25f
-clon lon vss 25f
-.ends popmix_lo_final_wires
-
-.subckt popmix_switch_quad_wires rfp rfn bbp bbn vss
-crfp rfp vss 60f
-crfn rfn vss 60f
-cbbp bbp vss 20f
-cbbn bbn vss 20f
-.ends popmix_switch_quad_wires
-
-.subckt popmix_ota_wires outp outn vss
-coutp outp vss 40f
-coutn outn vss 40f
-.ends popmix_ota_wires
 
 .subckt popmix_trim_dac_wires bbp bbn vss
 cbbp bbp vss 15f
@@ -48,9 +31,6 @@ xbias ibias vcm iota itrim vdd vss popmix_bias
 
 * wires
 xwchain php phn vss popmix_lo_chain_wires
-xwfinal lop lon vss popmix_lo_final_wires
-xwquad rfp rfn bbp bbn vss popmix_switch_quad_wires
-xwota outp outn vss popmix_ota_wires
 xwtrim bbp bbn vss popmix_trim_dac_wires
 xwcmp cmp vss popmix_comparator_wires
 .ends popmix

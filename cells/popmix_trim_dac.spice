@@ -1,20 +1,41 @@
 * popmix_trim_dac
 .subckt popmix_trim_dac trim0 trim1 trim2 trim3 trim4 trim5 bbp bbn itrim vdd vss
 
-* reference, eight units of 1.6 u
+* references, 16 units of 1.6 u a on each side
 * unit p w 2 u l 6 u: vov near 0.4 V and a large gate for low noise current
-xm1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=8 mult=8
-xm2 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=8 mult=8
+xm1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=16 mult=16
+* 25.6 u a on each side slews the filter capacitors within the power-on delay
+xm2 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=16 mult=16
 * unit n w 0.7 u l 6 u: vov near 0.35 V, saturated down to 0.45 V on bbp and bbn
-xm3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 m=8 mult=8
+xm3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 m=16 mult=16
 * gate filters
 * 200 k and about 10 pF put the corner near 75 kHz. The mirrors multiply the reference noise by
-* up to 63/8 at the ends of the code, so it is filtered well below the 1 MHz if.
+* up to 63/16 at the ends of the code, so it is filtered well below the 1 MHz if.
 xr1 itrim pgate vss sky130_fd_pr__res_high_po w=0.35 l=216 m=1 mult=1
 xr2 nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=216 m=1 mult=1
 * gate capacitors, the p one returns to vdd so that pgate follows the supply
 xm4 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 m=3 mult=3
 xm5 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 m=3 mult=3
+
+* filter bypass at power-up
+* the filters settle with a 2 us time constant, so calibration could not start until about 10 us
+* after the supply. a power-on delay closes a switch across each filter resistor until por passes
+* the first inverter's threshold, about 0.9 us after the supply and bias are up, and the filters
+* then start from settled gates. por is discharged only through the drain junction of xm54, so
+* the delay does not run again after a brown-out.
+* a quarter unit charges por from the bias, so the delay holds over the corners
+xm54 por itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1 mult=1
+xm55 vss por vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 m=1 mult=1
+* l 1 u: little crowbar current while por passes slowly through the threshold
+xm56 pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm57 pon por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm58 pon_n pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm59 pon_n pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1 mult=1
+* transmission gates, because both gates sit near mid-supply where neither device alone conducts at ss_cold
+xm60 ngate pon nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1 mult=1
+xm63 ngate pon_n nref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1 mult=1
+xm61 pgate pon itrim vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1 mult=1
+xm62 pgate pon_n itrim vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1 mult=1
 
 * bit 0
 * switches scale with the bit so that every source and sink sees the same drain voltage

@@ -83,3 +83,63 @@ Cases from the second reading
      - high
      - A 9.7 pF capacitor across each Rf sets the feedback factor at high frequency. Without it the loop kept 43 to 50 degrees over the corners with the LO static, and with it 74 to 94 degrees. The baseband bandwidth falls to 3.1 MHz at tt and 2.5 MHz at ss_hot, above the 2 MHz limit.
      - loop_static, a row of the project's own at four corners, to the same 55 degree limit.
+
+Cases from the review of the first landing
+------------------------------------------
+
+The first landing was read again as at a design review, the shortest benches were run at six crossed corners, and the core was drawn. These cases came out of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Calibration was never shown from a real power-up. The trim DAC's gate filters settle with a 2 us time constant, so 11 ns after the ramp, when startup called the receiver settled, the DAC had reached 0.003% of its final current and 95% only about 11 us later. A search started then ends far from the right code with cal_sat low.
+     - high
+     - A power-on delay, charged by a quarter unit from the bias, bypasses both filter resistors with transmission gates until 0.8 to 1.1 us after the ramp. The references are 16 units, so the filter capacitors slew within the delay. Settled now includes the DAC's source and sink totals within half a unit of the operating point. The delay does not run again after a brown-out, and the design notes give the DAC's recovery there.
+     - startup at four corners with the DAC condition, and chain, which now starts from a supply ramp with cal_en 2 us after it.
+   * - 13
+     - The start-up benches read the OTA tail by device name, which an extracted netlist renumbers, so every startup row would fail to run once the OTA is drawn.
+     - medium
+     - Settling is judged against the operating point at full supply: the supply current within 0.3 mA (10% of the tail) and the outputs within 5 mV of vcm. The inner nets that benches probe (cms, cmd, tail, d1p, d1n) are labelled in the OTA's top cell.
+     - startup, startup_slow and startup_high on the extracted core, and loop and loop_static, which inject at cms.
+   * - 14
+     - signoff's extraction has one device per finger. The OTA becomes 1,440 devices and a whole-receiver transient slows by about twenty times (200 ns of rx took 245 s against 13 s).
+     - high
+     - The project's own extraction (tools/extract.tcl) keeps Magic's wiring capacitance and tools/merge.tcl merges parallel fingers, resistor segments and MIM units into one line each. The OTA is 35 lines. signoff matches the merged netlist against the schematic and its capacitance against Magic's.
+     - tests/merge.test, the LVS and capacitance checks of each configuration, and the CPU of rx at tt in the README.
+   * - 15
+     - A merged device needs the junction areas of its fingers and the mismatch of its whole width. Magic puts a node's whole diffusion on one finger, which m would multiply again, and a merged line with mult 1 draws the mismatch of one finger (15 times too large for a 240-finger pair).
+     - high
+     - Each merged line carries m = mult = count and the group's ad, as, pd and ps totals divided by the count.
+     - tests/merge.test checks the per-device areas, the totals per node, mult and m on a netlist with a known answer.
+   * - 16
+     - At ss, 1.71 V, 85 C with low passives the common-mode loop kept 55.9 deg with the LO stopped on the schematic, with the 60 deg aim for the extracted core. A pole near 17 MHz at the load mirror gate takes about 40 deg at the 15 MHz crossover.
+     - medium
+     - Sense capacitors 1.85 pF and a nulling resistor of about 420 ohm. A lower common-mode gain was tried and dropped, because the output common mode then moved up to 9 mV under mismatch. The extracted core keeps 64.4 deg there.
+     - loop_static at the six crossed corners (design notes, Crossed corners).
+   * - 17
+     - The loop benches measured the margin at the first 0 dB crossing only. With the LO stopped the differential loop gain comes back above 0 dB between 100 and 250 MHz at the cold corners and crosses again near 250 MHz.
+     - medium
+     - The loop benches take the smaller margin of the first and the last crossing.
+     - loop, loop_static and ota_loop.
+   * - 18
+     - With the LO path extracted the receiver drew 11.02 mW at tt, within 10% of the 12 mW limit, and the bias cut that mended it left 2.205 MHz of bandwidth at ss_hot, within 10% of 2 MHz.
+     - medium
+     - OTA bias 48 uA, DAC references 16 units, smaller cross-coupled LO inverters, and 8.5 pF feedback capacitors.
+     - power and baseband_bandwidth on the extracted core.
+   * - 19
+     - The comparator polarity fault was caught only by a 12 to 15 minute chain run, most of the faults' share of CI.
+     - low
+     - A polarity bench on the whole receiver checks the decision against the sign of the output, about 7 s a corner.
+     - comparator_polarity at four corners, and the comparator_swap fault, which must fail it.
+   * - 20
+     - Capacitance-only extraction leaves out wire and contact resistance. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm row of the quad, and an LO crossing of 1.03 V at tt against the 1.0 V row of the final inverters, mostly from diffusion contacts and the final nfet's 6 um fingers contacted at one end.
+     - medium
+     - None in this landing. The specification asks for capacitance-only extraction, and every row is judged on it. The final nfet in 8 fingers would cut its gate resistance about four times.
+     - Not covered. A resistance-extracted run of the quad and final inverters is recorded in the design notes.

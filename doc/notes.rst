@@ -11,6 +11,11 @@ Switch width
 
 The first cut of 50 um gave Rsw = 27.6 ohm at tt (dc sweep at vgs 1.3 V, body at 0), 25% above the first-cut target of 22 ohm in the architecture, because the threshold with 0.5 V of body bias sits higher than that target assumed at this length. That costs about 0.3 in F at tt. Widened to 64 um: 21.6 ohm at tt, 32.3 at ss_hot, 25.1 at ss_cold and 11.9 at ff_cold.
 
+Drawn quad
+~~~~~~~~~~
+
+With the same order of metal2 tracks in both rows of the common-centroid quad, rfn to bbp coupled 17.7 fF against 12.7 fF for rfp to bbn, so the two LO phases saw different feedthrough. The baseband pair of the second row is now swapped, which makes both pairs 12.7 and 15.3 fF. A 0.575 um via1 box on a column holds one cut and a 0.6 um via2 box holds one cut (two need 0.68 um). The boxes were enlarged to two and four cuts, which took Rsw with resistance extracted from 31.6 to 28.5 ohm at tt.
+
 Baseband, OTA and bias
 ----------------------
 
@@ -64,12 +69,62 @@ Common-mode loop read at the wrong node
 
 The loop bench first injected the common-mode test current at the load mirror gate (cmd), and read 4 to 5 deg more margin than a large-L, large-C break at the same gates, because the large loads couple the first-stage outputs back into cmd. The injection now sits at the sense pair gate (cms), where it agrees with a break within 1 deg (68 and 67 deg at tt, 65 and 65 deg at ff_cold).
 
+Resistor widths that the generators can't draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first OTA used res_high_po at w 1 um, which no Magic generator draws (the kit's widths are 0.35, 0.69, 1.41, 2.85 and 5.73 um). The degeneration, sense and diode-drain resistors are now w 1.41 um with lengths that keep their values at tt within 0.1% (8.9, 85.05 and 4.67 um).
+
+Common-mode margin at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.71 V, 85 C with low passives the common-mode loop kept 55.9 deg with the LO stopped, on the schematic. The loop crosses near 15 MHz, and a pole near 17 MHz at cmd (the 120 load gates against the diode's 1/gm plus its 1.1 kohm degeneration) takes about 40 deg there. Each attempt was run by loop_static at that crossing:
+
+1. Sense capacitors from 1 pF to 1.85 pF (30 by 30 um): 58.7 deg. Kept.
+2. A resistor between two halves of the common-mode tail, which divides the sense pair's gm: 65.2 deg with 1.7 kohm and 69.2 deg with 3.4 kohm, but the output common mode then sat up to 5.5 and 9.0 mV from vcm in 8 mismatch samples at ss_hot against 3.3 mV before, because every current ratio error reaches the output divided by the lower gm. Dropped.
+3. Sense devices of the same area at l 2 um: 59.7 deg, because the pair moves toward strong inversion only slowly. Dropped.
+4. The nulling resistor from 1.4 to 2 um long (about 300 to 420 ohm), which moves the Miller zero to about 15 MHz: 65.5 deg. A longer one (3 um) gave 75 deg but lifted the LO-static differential loop gain back above 0 dB near 300 MHz with 48 deg at that crossing at ff, 1.89 V, -40 C. Kept at 2 um.
+
+A lower common-mode gain would have been simplest, but the common-mode accuracy would have gone with it, and more current in the common-mode path costs power that the power row no longer has.
+
+A second crossing of the loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nulling resistor at 2 um the differential loop gain with the LO stopped rises back above 0 dB between about 100 and 250 MHz at the cold corners (up to 1.5 dB at ss, 1.89 V, -40 C) and crosses again near 250 MHz with about 75 deg. The loop benches took the margin at the first crossing only, so they are now one include (benches/loop_gain.inc) that takes the smaller margin of the first and the last falling crossing.
+
+Drawn OTA
+~~~~~~~~~
+
+The layout script met these failures, each mended in it: a loop variable named like the top cell sent the GDS to a file named 161.4; the generator's gate pads at l 0.35 um are 0.31 by 0.23 um, under metal1's minimum area, so both pad rows of the cascodes are strapped; a metal2 stub began beyond its via1 (met2.5); Magic's full rules want a tap within 15 um of every diffusion (1,088 LU.2 and LU.3 markers), so tap stripes in local interconnect cross the channels under the gate lines and some channels were widened; a via helper grew its cut when given corners right to left; a sign error placed the vss plate under the degeneration resistors at the wrong end; a via stack centred off the 5 nm grid left a sliver; and the metal1 ends of the cascode well taps crossed the cascode gate bar and shorted vcm to c1p and c1n in LVS, so those ends are local interconnect only. xm5 was 40.5 um in 4 fingers, 10.125 um each, off the grid, so the schematic now gives 40.52 um.
+
+Magic's extraction adds 1.49 pF from each output to its Miller top-plate node, metal4 over metal3 across the whole MIM area, which the MIM plate shields in silicon. That adds about 4.5% to Cc in every extracted simulation. The OTA's own row reads 71.7 deg at tt without those two capacitors and 72.7 deg with them, so they are kept, as a slightly pessimistic load.
+
+Power with the drawn LO path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the quad and the final inverters extracted the LO path drew 2.60 mW at 915 MHz against 2.31 mW on the schematic, and with the larger trim DAC references below the receiver drew 11.02 mW at tt and 928 MHz, within 10% of the 12 mW limit. Three changes bring it to 10.52 mW: the OTA's bias from 50 to 48 uA (every OTA current scales with it, so its ratios hold), the trim DAC references from 32 to 16 units, and the LO chain's cross-coupled inverters from 1/2.5 um to 0.5/1.25 um (0.05 mW, duty and skew unchanged). The lower bias left 2.205 MHz of bandwidth at ss_hot, within 10% of the 2 MHz limit, so the feedback capacitors went from 9.7 pF to 8.5 pF (29 by 29 um units), which gives 2.245 MHz and leaves the LO-static differential margin at 74.7 deg or more at the four corners.
+
 LO path, trim DAC and comparator
 --------------------------------
 
 LO final stage edges
 ~~~~~~~~~~~~~~~~~~~~
 The first final inverters (16 um n, 32 um p) gave 84 ps rising edges into the quad gates at tt against 60 ps. Each phase carries two 64 um switch gates and the wire, about 160 fF, so the final stage was widened to 24/64 um with a 6/16 um phase driver, which gives 59 ps.
+
+Drawn final inverters
+~~~~~~~~~~~~~~~~~~~~~
+
+The final inverters sit to the left of the quad with lop and lon leaving at the heights of the quad's LO buses, so both phases have the same length and width. The drawing met no DRC or LVS failure. Magic's box command echoes every box into the log, about 1,600 lines, so the scripts set boxes in internal units with ``box values``.
+
+Trim DAC at power-up
+~~~~~~~~~~~~~~~~~~~~
+
+The gate filters (200 kohm into about 10 pF) settle with a 2 us time constant, so after a supply ramp the DAC currents took about 11 us to come within 5% and calibration started earlier would choose a wrong code. A power-on delay now closes a switch across each filter resistor until a quarter-unit current from the bias has charged a 14 by 14 um gate to the threshold of an inverter, 0.8 to 1.1 us after a 1 us ramp at the four corners. Three attempts preceded it:
+
+1. A long pfet charging the delay capacitor released the bypass 0.2 to 0.8 us after the ramp depending on the corner, and the gates were not settled at the release. The charge now comes from the bias.
+2. With 8-unit references the filter capacitors slew at 12.8 uA, and the n-side gate was still 77 to 140 mV from its reference at the release. 32-unit references fixed the slew, and 16 units (after the power change above) still settle within the delay.
+3. An nfet alone across the n-side filter hardly conducts at ss_cold, where the gate sits near 0.9 V, and the sink total was still 27 uA off 0.1 us after the ramp. Both switches are transmission gates.
+
+The delay does not run again after a brown-out, because its capacitor is discharged only through a drain junction. startup_slow (a supply that stalls at 1.1 V for 20 us) and startup_high (inputs and outputs held at vdd) therefore judge the OTA alone. In startup_slow the DAC's source and sink totals were still 12 and 28 uA from their final values 6 us after the final ramp at tt, and in startup_high 3 and 6 uA after 6 us, so calibration after such an event must wait about 10 us.
 
 Trim DAC switch length
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -146,6 +201,26 @@ Tone extractor accepted coarse transient grids
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first tone extractor accepted any grid with ten samples per RF period on average and no step above a quarter period. Linear interpolation scales a tone by about 1 - (pi h / T)^2 / 3 for a step h, which is 2 dB at a quarter period, so a coarse run could have passed with a wrong gain. The largest step is now a twentieth of the RF period (0.07 dB at most), which the receiver benches meet with their 25 ps maximum step.
+
+Tail probe lost to extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up benches read the tail current as ``@m.x1.xota.xm2...[id]``, which does not exist in an extracted netlist. Settling is now judged against the operating point at full supply (the sources carry dc values for it): the supply current within 0.3 mA of it, 10% of the 3 mA tail, so a collapsed tail or a stuck stage shows, and the trim DAC's source and sink totals within 0.8 uA (half a unit) of it. The DAC is not drawn, so its devices are still probed by name. The operating point itself must have the outputs within 5 mV of vcm, or the run prints nothing.
+
+Supply current ringing under the trapezoidal rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In startup_high the supply current alternated by about 350 uA from one time point to the next for the whole run while every node and every drain current matched the operating point, so the supply condition never settled. The trapezoidal rule leaves a ringing current in the large capacitors after the forced start. The start-up benches integrate with gear, which gives 4.6 uA.
+
+Comparator polarity fault on a short bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted comparator fault (inputs swapped at the top level) was caught by function_typical, one 12 to 15 minute chain run. The polarity bench drives 40 uA of either sign into the OTA inputs of the whole receiver with the LO stopped and checks that cmp is high exactly when outp is above outn at the last strobe of each half. It takes about 7 s a corner and fails with 2 wrong decisions under the fault.
+
+Calibration from a supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+chain now starts from a 1 us supply and bias ramp with the LO input static, and cal_en comes 2 us after the ramp, the time at which the startup row holds the receiver and the DAC settled. The LO starts with cal_en, 9 clocks before the first decision. ngspice's .param values are not seen in the control block, so the times reach it through .csparam, and a measure at the last time point fails (out of interval), so the code is read 1 ns before the end. The predicted code now takes the DAC's step from the source total measured in the same run (3.18 uA per code at tt) in place of 3.2 uA typed in.
 
 First-cut targets not met
 -------------------------

@@ -22,15 +22,15 @@ if {$seed ne "" && ![string is integer -strict $seed]} {
 # bench settings
 set f_lo 915e6
 set t_lo [expr {1.0 / $f_lo}]
-set segment 400e-9
-set settle 500e-9
+set segment 350e-9
+set settle 400e-9
 set lo_periods 91
 set probe_mv 1.0
 set step_codes 8
 set mid_code 32
 set edge 100e-12
 set search_bound 32e-3
-set search_trials 10
+set search_trials 8
 
 # known offset added at the ota input for the search and the residual, fixed by the seed
 set injected_mv [lindex {4.0 -4.0 6.0 -6.0} [expr {$seed eq "" ? 0 : $seed % 4}]]
@@ -100,13 +100,8 @@ proc trim_sources {changes} {
 }
 
 proc bench_deck {title lo_running trim injection comparator control} {
-    global header netlist root t_lo
-    set half [expr {$t_lo / 2 - 50e-12}]
-    if {$lo_running} {
-        set lo "vlop lo_src_p 0 pulse(0 {vdd} 0 50p 50p $half $t_lo)\nvlon lo_src_n 0 pulse({vdd} 0 0 50p 50p $half $t_lo)"
-    } else {
-        set lo "vlop lo_src_p 0 0\nvlon lo_src_n 0 {vdd}"
-    }
+    global header netlist root f_lo
+    set lo_start [expr {$lo_running ? 0 : 1}]
     if {$comparator eq "bench"} {
         set inputs {cmp_inp cmp_inn}
         set clock "* comparator inputs from the bench at 0.5 V common mode, clocked at 20 MHz
@@ -129,16 +124,9 @@ vdd vdd 0 {vdd}
 vvss vss 0 0
 iib vdd ibias 50u
 
-* lo from a cmos clock through 50 ohm, 50 ps edges
-$lo
-rlop lo_src_p lo_in_p 50
-rlon lo_src_n lo_in_n 50
-
-* quiet antenna, 50 ohm differential with the application coupling
-rsp rfp_src 0 25
-rsn rfn_src 0 25
-csp rfp_src rfp 100p
-csn rfn_src rfn 100p
+* lo, static where lo_start lies beyond the run, and a quiet antenna
+.param f_lo=$f_lo f_if=1e6 a_emf=0 tone_start=0 lo_start=$lo_start
+.include [file join $root benches receiver_sources.inc]
 
 $clock
 rclk clk_src cmp_clk 200
@@ -292,7 +280,9 @@ set vout_trimmed [value $second vout_trimmed tran2]
 set predicted [expr {$mid_code - $vout_search / $step_out}]
 set expected [expr {$vout_search + $step_out * ($code - $mid_code)}]
 puts [format "residual_mv = %.4f" [expr {abs($vout_trimmed) / $noise_gain * 1e3}]]
-puts [format "before_mv = %.4f" [expr {abs($vout_mid) / $noise_gain * 1e3}]]
+# mid-code leaves one unit on bbp in the push-pull dac, so the offset with zero trim current lies half a
+# step below it, at code 31.5
+puts [format "before_mv = %.4f" [expr {abs($vout_mid - $step_out / 2) / $noise_gain * 1e3}]]
 puts [format "injected_mv = %.1f" $injected_mv]
 puts "code = $code"
 puts [format "code_error_lsb = %.3f" [expr {abs($code - $predicted)}]]

@@ -1,0 +1,158 @@
+set cell popmix_switch_quad
+file delete -force $cell.mag $cell.gds
+load $cell
+
+source [file join [file dirname [info script]] common.tcl]
+
+# devices
+set part [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 8 \
+    guard 1 viagb 0 viagt 0 viagl 0 viagr 0]
+set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 \
+    guard 1 viagb 100 viagt 100 viagl 0 viagr 0]
+
+# generator geometry: cells abut on their shared tap rings, columns 0.48 um apart,
+# gate pads from 2.16 um off centre
+set partWidth 4.98
+set dummyWidth 2.1
+set padEdge 2.16
+
+# floorplan
+set rowY {a 4.4 b -4.4}
+set rowSide {a 1 b -1}
+set width [expr {2 * $dummyWidth + 4 * $partWidth}]
+set dummyX [list [expr {$dummyWidth / 2}] [expr {$width - $dummyWidth / 2}]]
+proc slotX {slot} {
+    global dummyWidth partWidth
+    return [expr {$dummyWidth + ($slot - 0.5) * $partWidth}]
+}
+
+# each switch is two halves of nf 8, one in each row, mirrored about the centre
+# row slot gate source drain
+set parts {
+    a 1 lop rfp bbp
+    a 2 lop rfn bbn
+    a 3 lon rfp bbn
+    a 4 lon rfn bbp
+    b 1 lon rfn bbp
+    b 2 lon rfp bbn
+    b 3 lop rfn bbn
+    b 4 lop rfp bbp
+}
+
+# source and drain tracks on metal2, outermost first
+# the baseband pair swaps between the rows so that both phases see the same coupling
+set trackNets {a {rfp rfn bbp bbn} b {rfp rfn bbn bbp}}
+set trackHalf 0.3875
+proc trackY {row net} {
+    global rowY rowSide trackNets
+    set k [lsearch [dict get $trackNets $row] $net]
+    return [expr {[dict get $rowY $row] + [dict get $rowSide $row] * (1.4625 - 0.975 * $k)}]
+}
+
+# lo buses in the channel between the rows
+set busY {lop {0.15 0.95} lon {-0.95 -0.15}}
+set busLeft 0.0
+set busRight 20.7
+
+# place
+foreach {row slot gate source drain} $parts {
+    place $part x${row}${slot} [slotX $slot] [dict get $rowY $row]
+}
+foreach row {a b} {
+    set k 0
+    foreach x $dummyX {
+        incr k
+        place $dummy xd${row}${k} $x [dict get $rowY $row]
+    }
+}
+load $cell
+
+# tracks
+foreach row {a b} {
+    foreach net [dict get $trackNets $row] {
+        set y [trackY $row $net]
+        rect metal2 0.05 [expr {$y - $trackHalf}] [expr {$width - 0.05}] [expr {$y + $trackHalf}]
+    }
+}
+
+# columns to tracks
+# the 0.23 um column is widened to 0.32 um under each via1 (via.5a)
+foreach {row slot gate source drain} $parts {
+    set xc [slotX $slot]
+    for {set c 0} {$c <= 8} {incr c} {
+        set x [expr {$xc - 1.92 + 0.48 * $c}]
+        set y [trackY $row [expr {$c % 2 ? $drain : $source}]]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.3675}] [expr {$x + 0.16}] [expr {$y + 0.3675}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.3375}] [expr {$x + 0.13}] [expr {$y + 0.3375}]
+    }
+}
+
+# lo buses
+foreach net {lop lon} {
+    lassign [dict get $busY $net] low high
+    rect metal2 $busLeft $low $busRight $high
+}
+
+# gate straps
+# l 0.15 um fingers alternate their gate contacts between top and bottom, so both
+# sides are strapped on metal1 and joined by one metal3 strip over the part
+foreach {row slot gate source drain} $parts {
+    set xc [slotX $slot]
+    set y [dict get $rowY $row]
+    set side [dict get $rowSide $row]
+    set stripLeft [expr {$side > 0 ? $xc - 1.0 : $xc + 0.2}]
+    set stripRight [expr {$stripLeft + 0.8}]
+    foreach dir {1 -1} {
+        # top contacts sit on even fingers, bottom ones on odd fingers
+        set strapLeft [expr {$xc - ($dir > 0 ? 1.345 : 1.825)}]
+        set strapRight [expr {$xc + ($dir > 0 ? 1.825 : 1.345)}]
+        rect metal1 $strapLeft [expr {$y + $dir * $padEdge}] $strapRight [expr {$y + $dir * ($padEdge + 1.04)}]
+        rect metal2 $stripLeft [expr {$y + $dir * ($padEdge + 0.03)}] $stripRight [expr {$y + $dir * ($padEdge + 1.0)}]
+        foreach via {via1 via2} {
+            rect $via [expr {$stripLeft + 0.05}] [expr {$y + $dir * ($padEdge + 0.09)}] \
+                [expr {$stripRight - 0.05}] [expr {$y + $dir * ($padEdge + 0.94)}]
+        }
+    }
+
+    # strip from the outer strap to the bus of its phase
+    lassign [dict get $busY $gate] low high
+    set outer [expr {$y + $side * ($padEdge + 1.04)}]
+    rect metal3 $stripLeft $outer $stripRight [expr {$side > 0 ? $low : $high}]
+    rect via2 [expr {$stripLeft + 0.05}] [expr {$low + 0.05}] [expr {$stripRight - 0.05}] [expr {$high - 0.05}]
+}
+
+# dummies: drains, sources and gates tied to the ring and vss
+set ya [dict get $rowY a]
+set yb [dict get $rowY b]
+foreach x $dummyX {
+    set left [expr {$x - 1.025}]
+    set right [expr {$x + 1.025}]
+    rect metal1 $left [expr {$ya + 2.0}] $right [expr {$ya + 2.9}]
+    rect metal1 $left [expr {$yb + 2.0}] $right [expr {$ya - 2.0}]
+    rect metal1 $left [expr {$yb - 2.9}] $right [expr {$yb - 2.0}]
+}
+
+# rf at the left end and baseband at the right end, the rows joined on metal3
+set risers [list rfp 0.1 rfn 1.2 bbp [expr {$width - 2.0}] bbn [expr {$width - 0.9}]]
+foreach {net left} $risers {
+    set right [expr {$left + 0.8}]
+    set ya [trackY a $net]
+    set yb [trackY b $net]
+    rect metal3 $left [expr {$yb - $trackHalf}] $right [expr {$ya + $trackHalf}]
+    foreach y [list $ya $yb] {
+        rect via2 [expr {$left + 0.05}] [expr {$y - 0.34}] [expr {$right - 0.05}] [expr {$y + 0.34}]
+    }
+}
+
+# ports
+foreach {net left} $risers {
+    set y [trackY a $net]
+    set pins($net) [list metal3 $left [expr {$y - $trackHalf}] [expr {$left + 0.8}] [expr {$y + $trackHalf}]]
+}
+foreach net {lop lon} {
+    lassign [dict get $busY $net] low high
+    set pins($net) [list metal2 $busLeft $low [expr {$busLeft + 0.8}] $high]
+}
+set x [lindex $dummyX 0]
+set pins(vss) [list metal1 [expr {$x - 1.025}] -0.5 [expr {$x + 1.025}] 0.5]
+finish {rfp rfn lop lon bbp bbn vss}

@@ -1,0 +1,6 @@
+* merge_garbled, a letter O in a number
+.subckt merge_garbled vdd vss in out
+X0 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=0.66 ps=4.33 w=4 l=0.15
+X1 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=0.6O ps=4.33 w=4 l=0.15
+C0 out vss 1.25f
+.ends merge_garbled

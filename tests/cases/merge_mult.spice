@@ -1,0 +1,4 @@
+* merge_mult, m and mult disagree
+.subckt merge_mult vdd vss in out
+X0 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=0.66 ps=4.33 w=4 l=0.15 m=2 mult=1
+.ends merge_mult
