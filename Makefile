@@ -65,10 +65,10 @@ test-logic:
 	vvp -n build/popmix_cal_tb.vvp
 
 signoff: rtl layout extract
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -222,6 +222,107 @@ Calibration from a supply ramp
 
 chain now starts from a 1 us supply and bias ramp with the LO input static, and cal_en comes 2 us after the ramp, the time at which the startup row holds the receiver and the DAC settled. The LO starts with cal_en, 9 clocks before the first decision. ngspice's .param values are not seen in the control block, so the times reach it through .csparam, and a measure at the last time point fails (out of interval), so the code is read 1 ns before the end. The predicted code now takes the DAC's step from the source total measured in the same run (3.18 uA per code at tt) in place of 3.2 uA typed in.
 
+Drawn core and extraction
+-------------------------
+
+One device per finger
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff's own extraction of the OTA has 1,440 devices (682 lvt pfet fingers, 356 pfet, 324 lvt nfet, 40 resistor segments and 38 MIM units), against 19 lines in the schematic. With the three drawn cells written out that way, 200 ns of the rx deck at tt took 245 s of CPU against 13.4 s merged and 10.8 s on the schematic. tools/extract.tcl takes Magic's capacitance extraction (coupling included, no threshold, because Magic writes one capacitor a pair of nets and a 10 fF threshold dropped about half of the quad's wiring) and tools/merge.tcl merges parallel fingers, resistor segments and MIM units, which leaves the OTA at 35 lines with 12.4 pF of wiring capacitance. Merging the resistor segments and MIM units as well as the fingers took the OTA from 99 lines to 35.
+
+Magic writes drain and source in alternate order from finger to finger, so the merge keys a group on the pair in sorted order and swaps ad with as to match. It puts a node's whole diffusion on one finger (a quad dummy carried 15.2 um2 and 103.6 um), so every merged line carries the group's totals over the count. Every dummy finger draws a "device missing 1 terminal" warning from Magic, which is harmless for dummies and is listed in build/pex/CELL.log.
+
+Resistance left out
+~~~~~~~~~~~~~~~~~~~
+
+The extraction is capacitance only, as the specification asks. A trial with resistance (parasitics rc in scratch copies of the drawn blocks' configurations) gave 28.5, 32.4, 39.3 and 19.8 ohm of switch resistance at tt, ss_cold, ss_hot and ff_cold against the quad's 35 ohm row, about 4 ohm of it from the diffusion contacts (185 ohm each, 11 a column) and 4 ohm from the metal2 tracks. The final inverters crossed at 1.033, 0.749, 1.019 and 0.954 V against their 1.0 V row, with 69 to 86 ps edges, most likely from the nfet's 6 um fingers contacted at one end. Magic's resistance network there held branches of megohms and gave lop and lon different values although they are drawn as mirror images, so these figures are indicative. Nothing was changed for them.
+
+Crossed corners
+---------------
+
+The shortest benches were run once outside CI at six crossings of the specification's ranges, from a scratch copy of the configuration with the extra corners (the locked corners are unchanged), on the extracted core as it stands after every repair above. rx is at 915 MHz, trim has two mismatch samples (with the 400 ns segments that CI has since shortened to 350 ns), and chain ran at the two crossings with the lowest gain and the smallest trim step. Every row is met at every crossing, the common-mode margin with the LO stopped keeps at least 60 deg, and the noise estimate stays within 9 dB. Nothing failed, so no crossing became a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bandwidth MHz
+     - loop dm / cm deg
+     - LO stopped dm / cm deg
+     - NF dB
+     - startup ns
+     - slow / high ns
+     - polarity errors
+     - gain dB, S11 dB, power mW
+     - residual mV, worst of 2
+     - chain gain dB
+   * - ff, 1.71 V, 85 C, low passives
+     - 3.35
+     - 106.7 / 70.8
+     - 61.3 / 69.2
+     - 8.34
+     - 575
+     - 0 / 538
+     - 0
+     - 25.75, -19.9, 10.04
+     - 0.115
+     - not run
+   * - ss, 1.89 V, -40 C, high passives
+     - 2.53
+     - 80.2 / 81.1
+     - 90.6 / 80.4
+     - 5.58
+     - 561
+     - 0 / 157
+     - 0
+     - 29.38, -22.9, 10.95
+     - 0.150
+     - not run
+   * - sf, 1.71 V, 27 C
+     - 2.79
+     - 109.1 / 73.2
+     - 75.4 / 72.4
+     - 7.10
+     - 611
+     - 0 / 140
+     - 0
+     - 27.20, -18.9, 9.68
+     - 0.070
+     - not run
+   * - fs, 1.71 V, 27 C
+     - 2.94
+     - 111.0 / 84.4
+     - 73.7 / 83.1
+     - 7.47
+     - 607
+     - 0 / 530
+     - 0
+     - 25.86, -16.6, 9.80
+     - 0.178
+     - not run
+   * - ff, 1.89 V, -40 C, high passives
+     - 2.26
+     - 84.0 / 82.4
+     - 96.4 / 81.7
+     - 5.29
+     - 473
+     - 0 / 428
+     - 0
+     - 31.98, -14.9, 11.14
+     - 0.099
+     - 32.09 (code error 1.00 and 0.00 LSB)
+   * - ss, 1.71 V, 85 C, low passives
+     - 3.72
+     - 106.5 / 65.6
+     - 63.4 / 64.4
+     - 8.63
+     - 701
+     - 0 / 382
+     - 0
+     - 23.98, -13.9, 9.82
+     - 0.195
+     - 23.96 (code error 0.84 and 0.16 LSB)
+
 First-cut targets not met
 -------------------------
 
