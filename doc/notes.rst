@@ -232,6 +232,87 @@ signoff's own extraction of the OTA has 1,440 devices (682 lvt pfet fingers, 356
 
 Magic writes drain and source in alternate order from finger to finger, so the merge keys a group on the pair in sorted order and swaps ad with as to match. It puts a node's whole diffusion on one finger (a quad dummy carried 15.2 um2 and 103.6 um), so every merged line carries the group's totals over the count. Every dummy finger draws a "device missing 1 terminal" warning from Magic, which is harmless for dummies and is listed in build/pex/CELL.log.
 
+Schematic against extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each binding row at its worst corner on the schematic of every block (``signoff sim --schematic``) and with the switch quad, the final inverters and the OTA from their merged extraction (the CI run in the README), on the design as it now stands. The extraction keeps every binding row at least 10% (bandwidth, power), 0.3 dB (gain, S11, noise) or 5 deg (margins) from its limit, so no further change was needed for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Where
+     - Schematic
+     - Extracted core
+     - Change
+   * - conversion gain
+     - ss_hot, 928 MHz
+     - 25.47 dB
+     - 25.75 dB
+     - +0.28 dB
+   * - S11
+     - ss_hot, 928 MHz
+     - -12.19 dB
+     - -12.50 dB
+     - -0.31 dB
+   * - power
+     - tt, 928 MHz
+     - 10.08 mW
+     - 10.52 mW
+     - +4.4%
+   * - bandwidth
+     - ss_hot
+     - 2.380 MHz
+     - 2.245 MHz
+     - -5.7%
+   * - differential loop margin
+     - ss_cold
+     - 90.5 deg
+     - 85.1 deg
+     - -5.4 deg
+   * - common-mode loop margin
+     - ff_cold
+     - 73.1 deg
+     - 72.5 deg
+     - -0.6 deg
+   * - LO-static differential margin (own row)
+     - ff_cold
+     - 77.1 deg
+     - 74.7 deg
+     - -2.4 deg
+   * - LO-static common-mode margin (own row)
+     - ff_cold
+     - 72.5 deg
+     - 71.7 deg
+     - -0.8 deg
+   * - noise figure estimate
+     - ss_hot
+     - 8.45 dB
+     - 8.36 dB
+     - -0.09 dB
+   * - startup
+     - ss_cold
+     - 737 ns
+     - 738 ns
+     - none (the DAC's delay sets it)
+   * - settling from vdd (own row)
+     - ss_hot
+     - 447 ns
+     - 511 ns
+     - +64 ns
+   * - residual offset
+     - tt, samples 1 and 2
+     - 0.034 and 0.126 mV
+     - 0.060 and 0.060 mV
+     - within the sample spread
+   * - function
+     - ss_hot
+     - 25.50 dB
+     - 25.75 dB
+     - +0.25 dB
+
+The extracted quad has less switch resistance than the schematic's estimate (30.9 against 32.9 ohm at ss_hot), which raises the gain and lowers S11. The drawn LO path's wiring and junctions cost the power, and the OTA's wiring the bandwidth and the differential margin at ss_cold.
+
 Resistance left out
 ~~~~~~~~~~~~~~~~~~~
 
@@ -326,7 +407,7 @@ The shortest benches were run once outside CI at six crossings of the specificat
 First-cut targets not met
 -------------------------
 
-The architecture's first-cut targets are met where the table below does not list them. Every binding row of the specification is met on the schematic at the four corners. Figures come from `signoff sim` runs at one corner each, or from private runs of one block where noted.
+The architecture's first-cut targets are met where the table below does not list them. Every binding row of the specification is met on the extracted core at the four corners. Figures come from `signoff sim` runs at one corner each, or from private runs of one block where noted.
 
 .. list-table::
    :header-rows: 1
@@ -335,23 +416,26 @@ The architecture's first-cut targets are met where the table below does not list
      - Reached
      - Change and reason
    * - OTA e_n 1.05 nV/rtHz at tt, 1.25 at ss_hot
-     - 1.26 and 1.47 (OTA alone, .noise)
-     - The pair is 4800 um by 0.6 um at 2.9 mA. More width or current costs power that the 12 mW row leaves little room for (10.6 mW at tt), and the noise row is met with 0.6 dB to spare at ss_hot.
+     - 1.26 and 1.47 (OTA alone, schematic, .noise, before the bias went to 48 uA)
+     - The pair is 4800 um by 0.6 um at 2.9 mA. More width or current costs power that the 12 mW row leaves no room for (10.52 mW at tt on the extracted core), and the noise row is met with 0.64 dB to spare at ss_hot.
    * - OTA DC gain 60 dB
-     - 57 dB at tt, 52.8 dB at ss_hot (OTA alone)
+     - 57 dB at tt, 52.8 dB at ss_hot (OTA alone, schematic)
      - Cascodes on the pair drains raised it from 42 dB. The residual offset and gain rows are met, so it was left there.
    * - GBW 100 MHz, Cc near 40 pF a side
      - about 86 MHz at tt with the load, Cc 33 pF
-     - Both loops keep 64 deg or more at every corner with 33 pF.
+     - Both loops keep 71 deg or more at every corner with 33 pF on the extracted core.
    * - stretch noise figure 6 dB at tt
-     - 7.10 dB estimate
+     - 7.07 dB estimate, extracted core
      - The OTA term (2.7 of F = 5.2) follows from the e_n above. 200 ohm of load degeneration gained 0.1 dB but moved the output common mode 9.7 mV at ss_hot.
    * - LO chain and final 2.0 mW
-     - 2.35 mW at 928 MHz, tt
-     - The quad gates take 0.81 mW. A smaller final stage saved 0.15 mW but gave 62 to 66 ps edges.
+     - 2.59 mW at 928 MHz, tt, with the final inverters and the quad extracted (lo bench)
+     - The drawn quad and final inverters added 0.29 mW of wiring and junction load. Halving the cross-coupled inverters saved 0.05 mW. A smaller final stage saved 0.15 mW on the schematic but gave 62 to 66 ps edges.
+   * - LO edges under 60 ps into the quad gates
+     - 62.7 ps at tt in the whole LO path, 64 to 74 ps from the final inverters alone over the corners (extracted)
+     - The wiring of the drawn quad and inverters slowed the 59 ps of the schematic. The crossing row of the final inverters is met.
    * - LO crossing at or below about 1.0 V
-     - 0.96 V at ss_hot nominal, 1.08 V in one of 12 mismatch samples
+     - 0.96 V at tt and ss_hot on the extracted final inverters, 1.08 V in one of 12 mismatch samples on the schematic
      - Lowering it further costs duty at ss_cold, which is 48.8%.
    * - CPU of chain (6 min) and trim (2.5 min) per run
-     - chain 12 to 15 min, trim 2.7 to 3.8 min
-     - The LO needs about 45 to 95 accepted points per period whatever the maximum step. KLU in rx and chain saved 18%, while a larger maximum step and looser trtol saved nothing. The whole CI run takes 48 minutes against the 30-minute aim.
+     - chain 7.8 min, trim 1.6 min a sample, rx 1.7 min (one thread, tt, extracted core)
+     - chain now runs 3 us of its 6.3 us with the LO static, trim's segments are 350 ns and its comparator search 8 trials, and the comparator fault runs on a 10 s bench. The whole CI run is recorded in the README.
