@@ -3,9 +3,10 @@
 * judge_dac, 1 where the trim dac must have settled too.
 * settled means the output common mode within 5 mV of vcm, the differential output within 5 mV,
 * the supply current within 0.3 mA of the operating point (10% of the ota tail, so a collapsed
-* tail or a stuck stage shows), and the trim dac's source and sink totals within 0.8 uA of the
-* operating point (half a 1.6 uA unit, so that calibration may start) where judge_dac is 1. settle_ns is the last
-* failing time after judge_from, and a run still failing at its end prints nothing.
+* tail or a stuck stage shows), and, where judge_dac is 1, the trim dac's source and sink totals
+* within 0.8 uA of the operating point (half a 1.6 uA unit, so that calibration may start).
+* settle_ns is the last failing time after judge_from, and a run still failing at its end prints
+* nothing.
 
 * gear, because the trapezoidal rule leaves the supply current ringing by several hundred uA
 .option method=gear
