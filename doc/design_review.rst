@@ -141,5 +141,5 @@ The first landing was read again as at a design review, the shortest benches wer
    * - 20
      - Capacitance-only extraction leaves out wire and contact resistance. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm row of the quad, and an LO crossing of 1.03 V at tt against the 1.0 V row of the final inverters, mostly from diffusion contacts and the final nfet's 6 um fingers contacted at one end.
      - medium
-     - None in this landing. The specification asks for capacitance-only extraction, and every row is judged on it. The final nfet in 8 fingers would cut its gate resistance about four times.
+     - None in this landing. The architecture (Model and layout) asks for capacitance-only extraction, and every row is judged on it. The final nfet in 8 fingers would cut its gate resistance about four times.
      - Not covered. A resistance-extracted run of the quad and final inverters is recorded in the design notes.

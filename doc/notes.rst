@@ -316,7 +316,7 @@ The extracted quad has less switch resistance than the schematic's estimate (30.
 Resistance left out
 ~~~~~~~~~~~~~~~~~~~
 
-The extraction is capacitance only, as the specification asks. A trial with resistance (parasitics rc in scratch copies of the drawn blocks' configurations) gave 28.5, 32.4, 39.3 and 19.8 ohm of switch resistance at tt, ss_cold, ss_hot and ff_cold against the quad's 35 ohm row, about 4 ohm of it from the diffusion contacts (185 ohm each, 11 a column) and 4 ohm from the metal2 tracks. The final inverters crossed at 1.033, 0.749, 1.019 and 0.954 V against their 1.0 V row, with 69 to 86 ps edges, most likely from the nfet's 6 um fingers contacted at one end. Magic's resistance network there held branches of megohms and gave lop and lon different values although they are drawn as mirror images, so these figures are indicative. Nothing was changed for them.
+The extraction is capacitance only, as the architecture (Model and layout) asks. A trial with resistance (parasitics rc in scratch copies of the drawn blocks' configurations) gave 28.5, 32.4, 39.3 and 19.8 ohm of switch resistance at tt, ss_cold, ss_hot and ff_cold against the quad's 35 ohm row, about 4 ohm of it from the diffusion contacts (185 ohm each, 11 a column) and 4 ohm from the metal2 tracks. The final inverters crossed at 1.033, 0.749, 1.019 and 0.954 V against their 1.0 V row, with 69 to 86 ps edges, most likely from the nfet's 6 um fingers contacted at one end. Magic's resistance network there held branches of megohms and gave lop and lon different values although they are drawn as mirror images, so these figures are indicative. Nothing was changed for them.
 
 Crossed corners
 ---------------
