@@ -39,5 +39,10 @@ let gain_corner = gain_ref - 3
 meas ac bw when gain=gain_corner fall=1
 let bw_mhz = bw / 1e6
 print bw_mhz
+
+* differential gain against frequency, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata baseband_response.txt gain
 .endc
 .end

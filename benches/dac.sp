@@ -64,5 +64,21 @@ echo "dac_lsb_ua = $&lsb_ua"
 echo "dac_range_ua = $&range_ua"
 echo "dac_cm_ua = $&cm_ua"
 echo "dac_inl_lsb = $&inl_max"
+
+* each bit against code 0, for the model
+let code0_ua = 1e6*diff[0]
+echo "dac_code0_ua = $&code0_ua"
+let bit0_ua = 1e6*(diff[1]-diff[0])
+let bit1_ua = 1e6*(diff[2]-diff[0])
+let bit2_ua = 1e6*(diff[4]-diff[0])
+let bit3_ua = 1e6*(diff[8]-diff[0])
+let bit4_ua = 1e6*(diff[16]-diff[0])
+let bit5_ua = 1e6*(diff[32]-diff[0])
+echo "dac_bit0_ua = $&bit0_ua"
+echo "dac_bit1_ua = $&bit1_ua"
+echo "dac_bit2_ua = $&bit2_ua"
+echo "dac_bit3_ua = $&bit3_ua"
+echo "dac_bit4_ua = $&bit4_ua"
+echo "dac_bit5_ua = $&bit5_ua"
 .endc
 .end

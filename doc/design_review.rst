@@ -143,3 +143,52 @@ The first landing was read again as at a design review, the shortest benches wer
      - medium
      - None in this landing. The architecture (Model and layout) asks for capacitance-only extraction, and every row is judged on it. The final nfet in 8 fingers would cut its gate resistance about four times.
      - Not covered. A resistance-extracted run of the quad and final inverters is recorded in the design notes.
+
+Cases from the model, logic and flow
+------------------------------------
+
+The real-number model, the logic benches and the stock flow were built against the drawn core, and each was checked on its own before the whole run. These cases came out of that work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The ideal mixer relation, (2/pi) v_s behind Ra + 2Rsw with the dc Rsw, put the model's gain 0.88 dB above the transistors at tt, beyond the 0.5 dB of model_agreement. The final LO inverters leave both switch pairs nearly off for 6 to 11% of each period, and the port voltage rises in that gap.
+     - high
+     - The model computes the mixer from the switch conductance against gate voltage and the LO waveforms at the quad gates, as a periodically time-varying network with the baseband held over a period.
+     - model_agreement at four corners on the extracted core.
+   * - 22
+     - With the switches measured at 0.5 V the model missed the transistors by 0.41 to 0.54 dB at ss_cold, ss_hot and ff_cold. vcm is a fixed fraction of the supply, so the baseband sits at 0.475 V at 1.71 V and the switches have more gate drive than the sweep gave them.
+     - high
+     - The switch sweep and the LO transient hold source and drain at the baseband level read from the receiver's own operating point.
+     - model_agreement at four corners.
+   * - 23
+     - A dac bit of the wrong weight would move every code above it, and a model that took the dac from its nominal step would not show it.
+     - medium
+     - The model takes each bit's current from the dac bench at the corner. A row of the project's own runs the search on the model against 13 offsets from -6 to 6 mV and holds the worst residual to 2 mV.
+     - model_trim_sweep at four corners, and the dac_bit_weight fault (bit 4 with bit 5's current sources), which must fail it.
+   * - 24
+     - The first constraints for the stock flow timed cmp as an asynchronous input with no hold check, although the comparator is strobed by the same clock and decides 1.6 to 2.7 ns after the rising edge.
+     - medium
+     - cmp is an input of clk with 5 ns maximum and 0.5 ns minimum delay.
+     - flow_setup_slack and flow_hold_slack.
+   * - 25
+     - If cal_en is high when rst_n is released, popmix_cal sees a rising enable after its synchroniser clears and starts a search without a new edge from the system.
+     - low
+     - None. A search from reset with cal_en high is a valid start, and the datasheet states it.
+     - Not covered by a check. The datasheet's calibration sequence describes it.
+   * - 26
+     - After a half-scale code step the model's output is still about 0.3 LSB from its final value at the first decision (tt), so a decision for an offset within 0.3 LSB of a threshold can go the wrong way.
+     - low
+     - None. The residual row allows 2 mV, about six steps, and the code error rows of chain hold within 1.5 LSB.
+     - residual_offset, calibration_code and the logic bench, whose offsets lie half a step from the thresholds.
+   * - 27
+     - An ngspice average whose window reaches past the end of the transient prints zero, with the window cut back, instead of failing. The trim bench's windows end exactly at the stop time.
+     - low
+     - None yet. A change of the trim bench's segment or settle times must keep each window inside its transient.
+     - tests/trim.test checks the windows that the bench writes into its decks.

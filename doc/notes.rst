@@ -222,6 +222,29 @@ Calibration from a supply ramp
 
 chain now starts from a 1 us supply and bias ramp with the LO input static, and cal_en comes 2 us after the ramp, the time at which the startup row holds the receiver and the DAC settled. The LO starts with cal_en, 9 clocks before the first decision. ngspice's .param values are not seen in the control block, so the times reach it through .csparam, and a measure at the last time point fails (out of interval), so the code is read 1 ns before the end. The predicted code now takes the DAC's step from the source total measured in the same run (3.18 uA per code at tt) in place of 3.2 uA typed in.
 
+Real-number model
+-----------------
+
+Gain from the ideal mixer relation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model used the ideal relation of the error budget, a Thevenin source of (2/pi) v_s behind Ra + 2Rsw with Rsw from the switch's dc conductance (20.2 ohm at tt), and port voltage 2Rsw/(Ra + 2Rsw) times the emf with the baseband shorted. With the OTA's measured gain and the baseband cell's passives it gave 28.59 dB at tt and 915 MHz against 27.71 dB from the rx deck, 0.88 dB apart against the 0.5 dB of the model_agreement row. The final LO inverters cross near 0.8 V, and with 0.5 V on source and drain the switches conduct only above about 1.3 V, so both pairs are nearly off for about 6% of each period (11% at ss_cold). During that gap the port is open, which raises the port voltage. The model now takes the conductance of each switch against its gate voltage (dc sweep) and the gate waveforms of one LO period (transient of the LO path into the quad), both from model_mixer.sp, and computes the mixer as a linear periodically time-varying network: the fundamental c1 of D/(1 + Ra G), the average y_bb of G - Ra D^2/(1 + Ra G) and the average q0 of 1/(1 + Ra G), with G and D the half sum and half difference of the two pairs' conductances. At tt this gives k_mix 0.693 in place of 2/pi and r_mix 99.8 ohm in place of 90.4, and 27.69 dB, 0.02 dB from the transistors.
+
+The relation holds the baseband voltage over an LO period. A transient of the LO path and quad alone into 20 pF and 100 ohm a side (ss_cold) agreed with it within 0.1% in baseband voltage and port voltage, and a harmonic-balance solution with the baseband capacitors at 2 f_LO and up to the 21st LO harmonic moved the gain by 0.015 dB, so the held-voltage form is kept. Without the capacitors (100 ohm alone) the same transient read 7% lower baseband voltage and 16% higher port voltage than the relation, because the baseband then follows the 2 f_LO currents.
+
+Switches measured at the wrong baseband level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the switch sweep and the LO transient at 0.5 V on source and drain, the model missed the transistors by 0.54 dB at ss_cold (26.83 against 27.37 dB), 0.45 dB at ss_hot and 0.41 dB at ff_cold, while tt agreed within 0.02 dB. The OTA's gain across its inputs taken from the rx run with the LO running matched the model's within 0.1%, and the mixer alone matched the relation, so the error lay between them. The receiver's baseband sits at 0.476 V at ss_cold (0.501 V at tt), not at 0.5 V, because the bias cell makes vcm as a fixed fraction of the supply (0.475 V at 1.71 V, 0.525 V at 1.89 V), and 24 mV more gate drive lowers Rsw by several percent. model_mixer.sp now holds source and drain at the baseband level that model_baseband.sp reads from the receiver's operating point. The model is then within 0.03 dB at tt, 0.04 dB at ss_cold, 0.05 dB at ss_hot and 0.12 dB at ff_cold (`signoff sim` of the model bench at each corner on the extracted core).
+
+Logic and flow
+--------------
+
+Comparator decision taken as asynchronous
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first constraints for the stock flow treated cmp like cal_en, as an asynchronous input bounded to 10 ns with no hold check. The comparator is strobed by the same 20 MHz clock and its decision arrives 1.6 to 2.7 ns after the rising edge (comparator bench, four corners), so cmp is now an input of clk with 5 ns of maximum and 0.5 ns of minimum delay, and its hold path is timed. The worst setup slack became 9.39 ns (cal_en against its 10 ns bound) and the worst hold slack 0.118 ns at the fast corner.
+
 Drawn core and extraction
 -------------------------
 

@@ -1,39 +1,105 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] command_bench.tcl]
+
 proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
+    throw TRIM $message
 }
 
-foreach name {CORNER VDD DIR NETLIST HEADER} {
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-        fail "SIGNOFF_$name is not set; the bench runs under signoff"
+# arithmetic
+
+# whole periods ending at end
+proc window {end period count} {
+    set from [expr {$end - $count * $period}]
+    if {$from < 0} {
+        fail "$count periods of $period s ending at $end s start before time zero"
     }
-}
-set root [pwd]
-set dir [file normalize $env(SIGNOFF_DIR)]
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
-if {$seed ne "" && ![string is integer -strict $seed]} {
-    fail "SIGNOFF_SEED '$seed' is not a whole number"
+    return [list $from $end]
 }
 
-# bench settings
-set f_lo 915e6
-set t_lo [expr {1.0 / $f_lo}]
-set segment 350e-9
-set settle 400e-9
-set lo_periods 91
-set probe_mv 1.0
-set step_codes 8
-set mid_code 32
-set edge 100e-12
-set search_bound 32e-3
-set search_trials 8
+proc noise_gain {vout_mid vout_probe probe} {
+    set gain [expr {($vout_probe - $vout_mid) / $probe}]
+    if {$gain < 1.0} {
+        fail "noise gain of $gain from the [format %g [expr {$probe * 1e3}]] mV probe: the baseband does not amplify"
+    }
+    return $gain
+}
 
-# known offset added at the ota input for the search and the residual, fixed by the seed
-set injected_mv [lindex {4.0 -4.0 6.0 -6.0} [expr {$seed eq "" ? 0 : $seed % 4}]]
+proc step_per_code {vout_mid vout_step codes} {
+    set step [expr {($vout_step - $vout_mid) / $codes}]
+    if {$step == 0} {
+        fail "mid-code plus $codes left the output where it was: the trim dac does not act"
+    }
+    return $step
+}
+
+proc comparator_offset {offset bound} {
+    if {abs($offset) > 0.97 * $bound} {
+        fail "comparator offset search ended at its bound, [expr {$offset * 1e3}] mV"
+    }
+    return $offset
+}
+
+proc search_output {vout_mid noise_gain injected_mv} {
+    return [expr {$vout_mid + $noise_gain * $injected_mv * 1e-3}]
+}
+
+proc predicted_code {mid_code vout step} {
+    if {$step == 0} {
+        fail "a zero step per code predicts no code"
+    }
+    return [expr {$mid_code - $vout / $step}]
+}
+
+proc expected_output {vout step code mid_code} {
+    return [expr {$vout + $step * ($code - $mid_code)}]
+}
+
+# figures referred to the ota input
+proc figures {vout_mid vout_trimmed expected noise_gain step code predicted} {
+    set result {}
+    dict set result residual_mv [expr {abs($vout_trimmed) / $noise_gain * 1e3}]
+    # mid-code leaves one unit on bbp in the push-pull dac, so the offset with zero trim current lies
+    # half a step below it, at code 31.5
+    dict set result before_mv [expr {abs($vout_mid - $step / 2) / $noise_gain * 1e3}]
+    dict set result code_error_lsb [expr {abs($code - $predicted)}]
+    dict set result step_mv [expr {$step / $noise_gain * 1e3}]
+    dict set result model_error_mv [expr {abs($vout_trimmed - $expected) / $noise_gain * 1e3}]
+    return $result
+}
+
+# model parameters: the typical set, with the dc figures of this sample in place of its own. r_mix
+# gives the measured noise gain g / (1 + g / a0) with g = 1 + rf_diff / r_mix, the dac steps give the
+# measured output step a0 (step / 2) / d with d = 1 / r_mix + (1 + a0) / rf_diff, zero trim current
+# lies at code 31.5, and the offset gives the measured output at mid-code
+proc model_arguments {typical vout_search noise_gain step_out cmp_offset seed} {
+    foreach key {a0 rf_diff} {
+        if {![dict exists $typical $key]} {
+            fail "the typical model parameters have no $key"
+        }
+    }
+    set a0 [dict get $typical a0]
+    set rf_diff [dict get $typical rf_diff]
+    if {$noise_gain >= $a0} {
+        fail "noise gain $noise_gain is not below the ota gain $a0"
+    }
+    set loop [expr {$noise_gain / (1 - $noise_gain / $a0)}]
+    set r_mix [expr {$rf_diff / ($loop - 1)}]
+    set conductance [expr {1 / $r_mix + (1 + $a0) / $rf_diff}]
+    set step [expr {2 * $step_out * $conductance / $a0}]
+    set arguments $typical
+    dict set arguments r_mix $r_mix
+    dict set arguments dac_code0 [expr {-31.5 * $step}]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set arguments dac_bit$bit [expr {(1 << $bit) * $step}]
+    }
+    dict set arguments offset [expr {($vout_search - $a0 * $step / 4 / $conductance) / $noise_gain}]
+    dict set arguments cmp_offset $cmp_offset
+    dict set arguments seed $seed
+    return $arguments
+}
+
+# decks
 
 # rebuild the body of popmix from cells/popmix.spice in the same instance order, so that every
 # deck of one sample draws the same mismatch. The ota's bbp pin moves behind the bench source
@@ -161,40 +227,49 @@ proc simulate {name deck} {
     if {$status} {
         fail "ngspice failed on $name.sp: [lindex [split $message \n] 0]; see $log"
     }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error\M|fatal\M)|timestep too small|simulation\(s\) aborted|singular matrix} $line]} {
-            fail "ngspice reported '[string trim $line]' in $name.sp; see $log"
-        }
-    }
-    set values {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
-            dict set values $key $value
-        }
-    }
-    foreach {key pattern} {analysis_s {Total analysis time \(seconds\) = (\S+)} elapsed_s {Total elapsed time \(seconds\) = (\S+)}} {
-        if {[regexp $pattern $text -> seconds]} {
-            dict set values $key $seconds
-        }
-    }
-    return $values
-}
-
-proc value {values key run} {
-    if {![dict exists $values $key]} {
-        fail "$run printed no $key"
-    }
-    return [dict get $values $key]
-}
-
-proc window {end} {
-    global t_lo lo_periods
-    return "from=[expr {$end - $lo_periods * $t_lo}] to=$end"
+    return [measurements $name $text $log]
 }
 
 proc average {name end} {
-    return "meas tran $name avg vout [window $end]"
+    global t_lo lo_periods
+    lassign [window $end $t_lo $lo_periods] from to
+    return "meas tran $name avg vout from=$from to=$to"
 }
+
+# bench
+
+# tests source this file for its procedures alone
+if {[info script] ne $::argv0} {
+    return
+}
+
+# on the bench a failure ends the run with its message alone
+proc fail {message} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+lassign [dict values [signoff_paths]] root dir header netlist
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+if {$seed ne "" && ![string is integer -strict $seed]} {
+    fail "SIGNOFF_SEED '$seed' is not a whole number"
+}
+
+# bench settings
+set f_lo 915e6
+set t_lo [expr {1.0 / $f_lo}]
+set segment 350e-9
+set settle 400e-9
+set lo_periods 91
+set probe_mv 1.0
+set step_codes 8
+set mid_code 32
+set edge 100e-12
+set search_bound 32e-3
+set search_trials 8
+
+# known offset added at the ota input for the search and the residual, fixed by the seed
+set injected_mv [lindex {4.0 -4.0 6.0 -6.0} [expr {$seed eq "" ? 0 : $seed % 4}]]
 
 # first transient: mid-code, 1 mV probe at the ota input, mid-code plus 8
 set t1 $segment
@@ -210,14 +285,10 @@ let vout = v(outp) - v(outn)
 set first [simulate tran1 [bench_deck "offset, noise gain and step" 1 \
     [list 0 $mid_code $t2 [expr {$mid_code + $step_codes}]] [list 0 0 $t1 $probe $t2 0] popmix $control]]
 set vout_mid [value $first vout_mid tran1]
-set noise_gain [expr {([value $first vout_probe tran1] - $vout_mid) / $probe}]
-set step_out [expr {([value $first vout_step tran1] - $vout_mid) / $step_codes}]
-if {$noise_gain < 1.0} {
-    fail "noise gain of $noise_gain from the 1 mV probe: the baseband does not amplify"
-}
-if {$step_out == 0} {
-    fail "mid-code plus $step_codes left the output where it was: the trim dac does not act"
-}
+set vout_probe [value $first vout_probe tran1]
+set vout_step [value $first vout_step tran1]
+set noise_gain [noise_gain $vout_mid $vout_probe $probe]
+set step_out [step_per_code $vout_mid $vout_step $step_codes]
 
 # comparator offset by bisection on the transistors, each trial judged on the second decision
 set control "save cmp
@@ -245,26 +316,25 @@ echo \"cmp_offset = \$&cmp_offset\""
 set control "let vdd_level = $env(SIGNOFF_VDD)\n$control"
 set comparator_deck [bench_deck "comparator offset" 0 [list 0 $mid_code] {0 0} bench $control]
 set comparator [simulate comparator $comparator_deck]
-set cmp_offset [value $comparator cmp_offset comparator]
-if {abs($cmp_offset) > 0.97 * $search_bound} {
-    fail "comparator offset search ended at its bound, [expr {$cmp_offset * 1e3}] mV"
-}
+set cmp_offset [comparator_offset [value $comparator cmp_offset comparator] $search_bound]
 
-# search by popmix_cal against the trim path built from the figures above
-set vvp [file join $dir trim_path.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp rtl/popmix_cal.sv benches/trim_path.sv 2>@1} message]} {
+# search by popmix_cal on the model, set to the figures above
+set vvp [file join $dir popmix_model.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp model/popmix_model.sv model/popmix_model_bench.sv rtl/popmix_cal.sv 2>@1} message]} {
     fail "iverilog: $message"
 }
-set vout_search [expr {$vout_mid + $noise_gain * $injected_mv * 1e-3}]
-if {[catch {exec vvp -n $vvp +vout_mid_mv=[expr {$vout_search * 1e3}] \
-        +step_mv=[expr {$step_out * 1e3}] +cmp_offset_mv=[expr {$cmp_offset * 1e3}] 2>@1} search]} {
-    fail "trim_path: $search"
+set vout_search [search_output $vout_mid $noise_gain $injected_mv]
+set arguments [model_arguments [read_arguments model/popmix_model_tt.args] $vout_search $noise_gain $step_out \
+    $cmp_offset [expr {$seed eq "" ? 1 : $seed}]]
+set plusargs [lmap {key value} $arguments {string cat + $key = $value}]
+if {[catch {exec vvp -n $vvp +mode=calibration +from_mv=0 +to_mv=0 +count=0 {*}$plusargs 2>@1} search]} {
+    fail "model: $search"
 }
 set channel [open [file join $dir search.log] w]
 puts $channel $search
 close $channel
-if {![regexp -line {^code = (\d+)$} $search -> code]} {
-    fail "trim_path printed no code"
+if {![regexp -line {^cal0_code = (\d+)$} $search -> code]} {
+    fail "the model printed no code"
 }
 
 # second transient: the chosen code with the injected offset
@@ -276,20 +346,19 @@ let vout = v(outp) - v(outn)
 set second [simulate tran2 [bench_deck "residual at code $code" 1 [list 0 $code] [list 0 $injection] popmix $control]]
 set vout_trimmed [value $second vout_trimmed tran2]
 
-# figures, referred to the ota input
-set predicted [expr {$mid_code - $vout_search / $step_out}]
-set expected [expr {$vout_search + $step_out * ($code - $mid_code)}]
-puts [format "residual_mv = %.4f" [expr {abs($vout_trimmed) / $noise_gain * 1e3}]]
-# mid-code leaves one unit on bbp in the push-pull dac, so the offset with zero trim current lies half a
-# step below it, at code 31.5
-puts [format "before_mv = %.4f" [expr {abs($vout_mid - $step_out / 2) / $noise_gain * 1e3}]]
+# figures
+set predicted [predicted_code $mid_code $vout_search $step_out]
+set expected [expected_output $vout_search $step_out $code $mid_code]
+set figures [figures $vout_mid $vout_trimmed $expected $noise_gain $step_out $code $predicted]
+puts [format "residual_mv = %.4f" [dict get $figures residual_mv]]
+puts [format "before_mv = %.4f" [dict get $figures before_mv]]
 puts [format "injected_mv = %.1f" $injected_mv]
 puts "code = $code"
-puts [format "code_error_lsb = %.3f" [expr {abs($code - $predicted)}]]
+puts [format "code_error_lsb = %.3f" [dict get $figures code_error_lsb]]
 puts [format "noise_gain = %.3f" $noise_gain]
-puts [format "step_mv = %.4f" [expr {$step_out / $noise_gain * 1e3}]]
+puts [format "step_mv = %.4f" [dict get $figures step_mv]]
 puts [format "cmp_offset_mv = %.3f" [expr {$cmp_offset * 1e3}]]
-puts [format "model_error_mv = %.4f" [expr {abs($vout_trimmed - $expected) / $noise_gain * 1e3}]]
+puts [format "model_error_mv = %.4f" [dict get $figures model_error_mv]]
 
 set channel [open [file join $dir cpu.txt] w]
 foreach {run values} [list tran1 $first comparator $comparator tran2 $second] {

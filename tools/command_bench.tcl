@@ -1,0 +1,71 @@
+# plain decimals only: ngspice can print nan or inf, which string is double takes, and such a value
+# must count as missing
+proc number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
+# +name=value a line, # comments
+proc read_arguments {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set arguments {}
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^\+(\w+)=(\S+)$} $line -> key value] || ![number $value]} {
+            close $channel
+            fail "'$line' in $path is no +name=value"
+        }
+        if {[dict exists $arguments $key]} {
+            close $channel
+            fail "$path gives +$key twice"
+        }
+        dict set arguments $key $value
+    }
+    close $channel
+    return $arguments
+}
+
+# ngspice log
+
+proc measurements {name text log} {
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error\M|fatal\M)|timestep too small|simulation\(s\) aborted|singular matrix} $line]} {
+            fail "ngspice reported '[string trim $line]' in $name.sp; see $log"
+        }
+    }
+    set values {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value] && [number $value]} {
+            dict set values $key $value
+        }
+    }
+    foreach {key pattern} {analysis_s {Total analysis time \(seconds\) = (\S+)} elapsed_s {Total elapsed time \(seconds\) = (\S+)}} {
+        if {[regexp $pattern $text -> seconds]} {
+            dict set values $key $seconds
+        }
+    }
+    return $values
+}
+
+proc value {values key run} {
+    if {![dict exists $values $key]} {
+        fail "$run printed no $key"
+    }
+    return [dict get $values $key]
+}
+
+# paths of a command bench run by signoff
+proc signoff_paths {} {
+    global env
+    foreach name {CORNER VDD DIR NETLIST HEADER} {
+        if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+            fail "SIGNOFF_$name is not set; the bench runs under signoff"
+        }
+    }
+    return [dict create root [pwd] dir [file normalize $env(SIGNOFF_DIR)] \
+        header [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)]]
+}
