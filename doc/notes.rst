@@ -245,6 +245,17 @@ Comparator decision taken as asynchronous
 
 The first constraints for the stock flow treated cmp like cal_en, as an asynchronous input bounded to 10 ns with no hold check. The comparator is strobed by the same 20 MHz clock and its decision arrives 1.6 to 2.7 ns after the rising edge (comparator bench, four corners), so cmp is now an input of clk with 5 ns of maximum and 0.5 ns of minimum delay, and its hold path is timed. The worst setup slack became 9.39 ns (cal_en against its 10 ns bound) and the worst hold slack 0.118 ns at the fast corner.
 
+CI time
+-------
+
+The first clean-clone run with the model, logic and flow benches took 301 min of user CPU and 57 min of wall time on 8 cores (`.ci/run` on commit 40343ee), against 200 min and 40 min. Every row was met and every fault caught. The time went to the transistor runs that the rows ask for: trim 120 min (32 samples), chain 83 min (5 runs), rx 48 min (12 runs), the model bench 44 min (4 runs and 4 for its fault), the rest about 6 min. Three attempts were made.
+
+1. Per-run cost. The rx deck at tt and 915 MHz from that run took 141 s of CPU alone on this machine against 106 s recorded for the same deck in the previous landing, and 238 to 257 s while eight runs shared the machine. Eight copies of a 0.3 us slice of the same deck took 30 to 35 s each against 25 s alone, so the sharing costs between 1.25 and 1.8 times, more for the long runs. The CPU figure therefore depends on how many runs share the machine. Not a fix, a measurement.
+2. Larger steps while the LO is static. chain spends its first 2.9 us with the LO static, and took 118 s of CPU there alone with the 50 ps maximum step that tools/tone.tcl needs in the tone window. With a 250 ps maximum step an rx slice with the LO running took 31.9 s against 25 s, 16% of its steps exceeded the 54 ps that the tone window needs, and a breakpoint every 50 ps in the window, to restore the fine grid there, made ngspice take 11 ps steps. Dropped.
+3. Shorter trim transients. The segments of the first trim transient went from 350 to 300 ns (4.2 time constants at ss_hot after the 100 ns window), the residual transient from 400 to 300 ns, and the comparator search from 8 to 6 trials (0.05 mV at the OTA input). Kept. This saves about a tenth of the trim bench.
+
+CI stays over both figures after these attempts. The shortfall is listed in signoff/pending with the figures of the last run.
+
 Drawn core and extraction
 -------------------------
 
@@ -344,7 +355,7 @@ The extraction is capacitance only, as the architecture (Model and layout) asks.
 Crossed corners
 ---------------
 
-The shortest benches were run once outside CI at six crossings of the specification's ranges, from a scratch copy of the configuration with the extra corners (the locked corners are unchanged), on the extracted core as it stands after every repair above. rx is at 915 MHz, trim has two mismatch samples (with the 400 ns segments that CI has since shortened to 350 ns), and chain ran at the two crossings with the lowest gain and the smallest trim step. Every row is met at every crossing, the common-mode margin with the LO stopped keeps at least 60 deg, and the noise estimate stays within 9 dB. Nothing failed, so no crossing became a row of its own.
+The shortest benches were run once outside CI at six crossings of the specification's ranges, from a scratch copy of the configuration with the extra corners (the locked corners are unchanged), on the extracted core as it stands after every repair above. rx is at 915 MHz, trim has two mismatch samples (with the 400 ns segments that CI has since shortened to 350 ns and then 300 ns), and chain ran at the two crossings with the lowest gain and the smallest trim step. Every row is met at every crossing, the common-mode margin with the LO stopped keeps at least 60 deg, and the noise estimate stays within 9 dB. Nothing failed, so no crossing became a row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -461,4 +472,4 @@ The architecture's first-cut targets are met where the table below does not list
      - Lowering it further costs duty at ss_cold, which is 48.8%.
    * - CPU of chain (6 min) and trim (2.5 min) per run
      - chain 7.8 min, trim 1.6 min a sample, rx 1.7 min (one thread, tt, extracted core)
-     - chain now runs 3 us of its 6.3 us with the LO static, trim's segments are 350 ns and its comparator search 8 trials, and the comparator fault runs on a 10 s bench. The whole CI run is recorded in the README.
+     - chain now runs 3 us of its 6.3 us with the LO static, trim's segments are 300 ns, its settling 300 ns and its comparator search 6 trials, and the comparator fault runs on a 10 s bench. The whole CI run is recorded in the README.

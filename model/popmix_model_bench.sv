@@ -93,6 +93,24 @@ module popmix_model_bench;
         $display("%s_floor_dbv = %.3f", label, 20.0 * $log10(out_mag[4]));
     endtask
 
+    // two tones written out every 5 ns, for a long spectrum
+    task automatic record_run(input real level_dbm, input real length_ns, input string path);
+        int channel;
+        int samples;
+        samples = int'(length_ns / 5.0);
+        tone_freq = '{1.0e6, 1.2e6};
+        tone_amp = '{amplitude(level_dbm), amplitude(level_dbm)};
+        #2000;
+        channel = $fopen(path, "w");
+        $fdisplay(channel, "time_us vout_mv");
+        repeat (samples) begin
+            #5;
+            $fdisplay(channel, "%.4f %.6f", $realtime * 1e-3, 1e3 * vout);
+        end
+        $fclose(channel);
+        $display("record_samples = %0d", samples);
+    endtask
+
     // trace of one calibration, every 5 ns
     int  trace = 0;
     bit  tracing = 1'b0;
@@ -168,6 +186,24 @@ module popmix_model_bench;
             end
             two_tone_run(low, "low");
             two_tone_run(high, "high");
+        end else if (mode == "levels") begin
+            real level, last, step;
+            if (!$value$plusargs("low_dbm=%f", level) || !$value$plusargs("high_dbm=%f", last)
+                    || !$value$plusargs("step_db=%f", step)) begin
+                $display("popmix_model_bench: levels needs +low_dbm, +high_dbm and +step_db");
+                $finish(1);
+            end
+            for (int n = 0; level + n * step <= last + 1e-9; n++)
+                two_tone_run(level + n * step, $sformatf("level%0d", n));
+        end else if (mode == "record") begin
+            real level, length_us;
+            string path;
+            if (!$value$plusargs("level_dbm=%f", level) || !$value$plusargs("length_us=%f", length_us)
+                    || !$value$plusargs("record=%s", path)) begin
+                $display("popmix_model_bench: record needs +level_dbm, +length_us and +record");
+                $finish(1);
+            end
+            record_run(level, 1e3 * length_us, path);
         end else if (mode == "calibration") begin
             if (!$value$plusargs("from_mv=%f", from_mv) || !$value$plusargs("to_mv=%f", to_mv)
                     || !$value$plusargs("count=%d", count)) begin

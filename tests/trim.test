@@ -261,7 +261,7 @@ test trim-8.2 {averaging windows of the decks} -body {
         }
     }
     set found
-} -result {vout_mid 3.5000e-07 91.000000 vout_probe 7.0000e-07 91.000000 vout_step 1.0500e-06 91.000000 vout_trimmed 4.0000e-07 91.000000}
+} -result {vout_mid 3.0000e-07 91.000000 vout_probe 6.0000e-07 91.000000 vout_step 9.0000e-07 91.000000 vout_trimmed 3.0000e-07 91.000000}
 
 test trim-8.3 {injection follows the seed} -body {
     lassign [bench $known SIGNOFF_SEED 6] status output message

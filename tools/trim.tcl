@@ -258,15 +258,15 @@ if {$seed ne "" && ![string is integer -strict $seed]} {
 # bench settings
 set f_lo 915e6
 set t_lo [expr {1.0 / $f_lo}]
-set segment 350e-9
-set settle 400e-9
+set segment 300e-9
+set settle 300e-9
 set lo_periods 91
 set probe_mv 1.0
 set step_codes 8
 set mid_code 32
 set edge 100e-12
 set search_bound 32e-3
-set search_trials 8
+set search_trials 6
 
 # known offset added at the ota input for the search and the residual, fixed by the seed
 set injected_mv [lindex {4.0 -4.0 6.0 -6.0} [expr {$seed eq "" ? 0 : $seed % 4}]]

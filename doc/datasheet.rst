@@ -1,0 +1,287 @@
+popmix datasheet
+================
+
+popmix is a mixer-first receive front end for the 902 to 928 MHz ISM band on SKY130. A 50 ohm differential antenna port drives a double-balanced passive mixer of four nfet_01v8 switches directly, with no LNA. A fully differential two-stage Miller OTA with resistive feedback turns the down-converted current into a differential baseband voltage at a 1 MHz IF. At start-up a successive-approximation search (popmix_cal, synthesisable SystemVerilog) drives a 6-bit push-pull current trim DAC at the OTA inputs until a StrongARM comparator on the outputs flips, which cancels the DC offset with the LO running. One baseband channel is provided.
+
+The switch quad, the final LO inverters and the OTA are drawn. Every figure below names the run that produced it and whether it comes from the extracted core (those three blocks from their layout, the rest as schematic with estimated wire loads), the schematic or the real-number model.
+
+Block diagram
+-------------
+
+::
+
+   lo_in_p/n --> lo_chain --> lo_final --> lop, lon (switch gates)
+                                                 |
+   rfp, rfn --------------------------------> switch_quad --> bbp, bbn --+-- C_BB to vss
+                                                                          |
+                            trim_dac (push-pull current) -----------------+--> ota (+CMFB) --> outp, outn
+                                 ^                                        |      Rf || Cf        |
+                                 | trim[5:0]                              +-------/\/\-----------+
+   clk 20 MHz --> popmix_cal (SAR) <-- cmp <-- comparator <-----------------------------------+
+                                 | cal_done, cal_sat   bias: 50 uA from outside, vcm = 5/18 vdd
+
+Ports
+-----
+
+popmix (analog, cells/popmix.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rfp, rfn
+     - in
+     - RF port, 50 ohm differential. The DC level comes from the baseband through the switches, so the antenna side must be AC coupled.
+   * - lo_in_p, lo_in_n
+     - in
+     - LO, differential CMOS clock from 0 to vdd, 902 to 928 MHz
+   * - outp, outn
+     - out
+     - baseband output, common mode vcm (5/18 of vdd, 0.5 V at 1.8 V)
+   * - trim0 to trim5
+     - in
+     - trim code, from popmix_cal
+   * - cmp_clk
+     - in
+     - comparator strobe, the 20 MHz clock of popmix_cal
+   * - cmp
+     - out
+     - comparator decision, high when outp is above outn, valid from a few ns after each rising edge of cmp_clk
+   * - ibias
+     - in
+     - bias current, 50 uA sourced into the pin
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+popmix_cal (logic, rtl/popmix_cal.sv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 20 MHz clock, also cmp_clk of popmix
+   * - rst_n
+     - in
+     - reset, asserted asynchronously, released synchronously
+   * - cal_en
+     - in
+     - a rising edge starts a search, a falling edge aborts it and holds the code
+   * - cmp
+     - in
+     - comparator decision from popmix
+   * - trim[5:0]
+     - out
+     - trim code, 32 after reset
+   * - cal_done
+     - out
+     - high from the end of a search until the next one starts
+   * - cal_sat
+     - out
+     - raised with cal_done when every decision went the same way, so the offset may lie beyond the trim range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.71 to 1.89 V
+   * - temperature
+     - -40 to 85 C
+   * - LO frequency
+     - 902 to 928 MHz, 50% duty, edges of 50 ps through 50 ohm (as characterised)
+   * - IF
+     - characterised at 1 MHz
+   * - bias current
+     - 50 uA
+   * - popmix_cal clock
+     - 20 MHz
+
+Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high passives), ss_hot (1.71 V, 85 C, high passives) and ff_cold (1.89 V, -40 C, low passives).
+
+Key parameters
+--------------
+
+Every figure comes from the whole `.ci/run` on a clean clone of commit 40343ee. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions
+     - Source
+   * - Conversion gain, port voltage to differential output, 1 MHz IF
+     - 25.75
+     - 27.71
+     - 30.42
+     - dB
+     - 902, 915 and 928 MHz, four corners
+     - extracted core
+   * - S11 at the RF tone, LO running
+     - -22.27
+     - -22.17
+     - -12.50
+     - dB
+     - 902, 915 and 928 MHz, four corners
+     - extracted core
+   * - Supply power, LO running
+     - 10.45
+     - 10.48
+     - 10.52
+     - mW
+     - tt, 902 to 928 MHz
+     - extracted core
+   * - Baseband -3 dB bandwidth
+     - 2.245
+     - 2.804
+     - 3.749
+     - MHz
+     - on-state network
+     - extracted core
+   * - DSB noise figure at 1 MHz, estimate
+     - 5.49
+     - 7.07
+     - 8.36
+     - dB
+     - on-state network, source at 290 K
+     - extracted core
+   * - OTA differential loop phase margin
+     - 85.1
+     - 109.3
+     - 110.7
+     - deg
+     - LO running loads
+     - extracted core
+   * - OTA common-mode loop phase margin
+     - 72.5
+     - 75.8
+     - 81.6
+     - deg
+     - LO running loads
+     - extracted core
+   * - Start-up settling, trim DAC included
+     - 463
+     - 571
+     - 738
+     - ns
+     - 1 us supply and bias ramp
+     - extracted core
+   * - Offset before trim at the OTA input, zero trim current
+     - 0.004
+     - 0.139
+     - 0.434
+     - mV
+     - 8 mismatch samples a corner, LO running
+     - extracted core
+   * - Residual offset after trim at the OTA input
+     - 0.008
+     - 0.208
+     - 0.527
+     - mV
+     - 8 mismatch samples a corner, LO running
+     - extracted core
+   * - Conversion gain after calibration from a supply ramp
+     - 25.75
+     - 27.69
+     - 30.53
+     - dB
+     - 915 MHz, whole receiver with popmix_cal
+     - extracted core
+   * - Calibration time from cal_en
+     - 1.925
+     - 1.925
+     - 1.925
+     - us
+     - 20 MHz clock
+     - model
+   * - Calibration time from cal_en, logic bench
+     - 
+     - 1.950
+     - 
+     - us
+     - 20 MHz clock
+     - logic in Icarus
+   * - Model gain less transistor gain, magnitude
+     - 0.033
+     - 0.033
+     - 0.118
+     - dB
+     - 915 MHz, 1 MHz IF
+     - model against extracted core
+   * - In-band IIP3
+     - 1.87
+     - 2.32
+     - 3.63
+     - dBm
+     - two tones at 1.0 and 1.2 MHz IF, -25 and -20 dBm
+     - model
+   * - Residual after the search, offsets from -6 to 6 mV
+     - 0.243
+     - 0.266
+     - 0.341
+     - mV
+     - 13 offsets at the OTA input
+     - model
+
+The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a static sweep of the on-state network on transistors.
+
+Calibration sequence
+--------------------
+
+1. Apply vdd and the 50 uA bias. The trim DAC's gate filters are bypassed by a power-on delay for the first 0.8 to 1.1 us, and the receiver settles within the start-up time above, trim DAC included.
+2. Release rst_n. trim is 32, cal_done and cal_sat are low.
+3. Start the LO and raise cal_en at least 2 us after the supply ramp. cal_en is synchronised in two clocks. The search then tries each bit from the MSB, holds it for six clocks so that the baseband settles to a tenth of a step at ss_hot, and keeps or clears it from the comparator's decision. cal_done rises 39 clocks (1.95 us at 20 MHz) after the edge that took cal_en high.
+4. Read cal_sat with cal_done. A high cal_sat means that the offset may lie beyond the trim range.
+5. Keep cal_en high to hold the code. A falling cal_en aborts a search and holds the code reached so far. A new rising edge starts a new search from code 32. If cal_en is already high when rst_n is released, a search starts without a new edge.
+
+The trim DAC's filters recover in about 10 us after a brown-out, because the power-on delay does not run again, so a search after a brown-out should start 10 us after the supply has returned.
+
+Application circuit
+-------------------
+
+The RF port is AC coupled to the antenna or balun. The characterisation uses 100 pF in series with each side of a 50 ohm differential source, which passes the RF band with 1.7 ohm of reactance a side. The LO comes from a differential CMOS clock with 50 ps edges through 50 ohm. The bias is a 50 uA current into ibias. The outputs are loaded in the characterisation only by the on-chip comparator, and cmp_clk is the clock of popmix_cal. The trim code goes directly from popmix_cal to trim0 to trim5.
+
+Plots
+-----
+
+The plots are drawn by tools/datasheet_plots.tcl from the run named in each of them (`make datasheet-plots`).
+
+.. image:: datasheet_gain_s11.png
+
+.. image:: datasheet_if_response.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_calibration.png
+
+.. image:: popmix_switch_quad.png
+
+.. image:: popmix_lo_final.png
+
+.. image:: popmix_ota.png
+
+What is not signed off
+----------------------
+
+- The noise figures are estimates from .noise on the on-state network, not a periodic noise analysis. The stretch goal of 6 dB at tt is missed (7.07 dB).
+- Wire and contact resistance are not extracted. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm target of the quad and an LO crossing of 1.03 V at tt against 1.0 V.
+- The LO chain, baseband passives, trim DAC, comparator and bias are not drawn. They are simulated as schematics with estimated wire loads.
+- The IIP3 is a model figure. No transistor two-tone run was made.
+- popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations and non-negative slack at slow and fast with a 5% derate. DRC and LVS of its GDS are not judged, because the flow's own LVS step fails as installed.
+- The outputs were not characterised with any load beyond the comparator.
+- The crossed corners (ss and ff at the opposite supply, temperature and passive corners) were run outside the continuous integration and are recorded in the design notes.
+- Calibration after a brown-out needs about 10 us for the DAC's filters to recover.

@@ -1,6 +1,6 @@
 # popmix
 
-popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 ohm differential antenna port drives a double-balanced passive mixer of four nfet_01v8 switches directly, with no LNA. The switches commutate the RF current into a transimpedance baseband, a fully differential two-stage Miller OTA with resistive feedback, which makes the conversion gain. At start-up a successive-approximation search (popmix_cal) drives a 6-bit push-pull current trim DAC at the OTA input until a StrongARM comparator on the baseband output flips, which cancels the DC offset with the LO running. The switch quad, the final LO inverters and the OTA are drawn, and every bench simulates them from their extracted layout.
+popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 ohm differential antenna port drives a double-balanced passive mixer of four nfet_01v8 switches directly, with no LNA. The switches commutate the RF current into a transimpedance baseband, a fully differential two-stage Miller OTA with resistive feedback, which makes the conversion gain. At start-up a successive-approximation search (popmix_cal) drives a 6-bit push-pull current trim DAC at the OTA input until a StrongARM comparator on the baseband output flips, which cancels the DC offset with the LO running. The switch quad, the final LO inverters and the OTA are drawn, and every bench simulates them from their extracted layout. A real-number SystemVerilog model of the receiver (model/popmix_model.sv) takes its parameters from transistor runs of the blocks at each corner, carries the calibration search and the linearity records, and is held to the transistors' conversion gain. popmix_cal has a self-checking testbench around the model, a reset test and a run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ```
  lo_in_p/n --> lo_chain --> lo_final --> lop, lon (switch gates)
@@ -16,7 +16,7 @@ popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 oh
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 1b276ca (22 minutes of wall time, 130 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 40343ee (57 minutes of wall time, 302 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -33,9 +33,15 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit 1b2
 | offset before trim, at the OTA input, zero trim current | printed | 0.004 to 0.434 mV | 32 samples | printed |
 | whole receiver from a supply ramp, calibrates, then converts (function_typical) | at least 20 dB | 27.69 dB | tt | met, extracted core |
 | the same at every corner (function) | at least 20 dB | 25.76 dB | ss_hot | met, extracted core |
-| calibration time, model and logic bench | at most 5 us | not built | | pending |
-| model agreement, IIP3 on the model | | not built | | pending |
-| logic bench, reset test, flow routing and slack | | not built | | pending |
+| calibration time on the model (calibration_time_model) | at most 5 us | 1.925 us | every corner | met, model |
+| calibration time on the logic bench (calibration_time_logic) | at most 5 us | 1.950 us | | met, logic |
+| model gain less transistor gain (model_agreement) | at most 0.5 dB | 0.118 dB | ff_cold | met, model against extracted core |
+| in-band IIP3 on the model (stretch) | at least 0 dBm | 1.87 dBm | ss_hot (best 3.63) | met, model |
+| self-checking logic bench failures (logic_bench) | 0 | 0 | | met, logic |
+| outputs unknown after reset (logic_reset) | 0 | 0 | | met, Icarus |
+| detailed-route violations, stock flow (flow_routing) | 0 | 0 | | met |
+| worst setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 ns | 9.39 ns | worst of slow and fast | met |
+| worst hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 ns | 0.118 ns | worst of slow and fast | met |
 
 Rows of the project's own, from the same run:
 
@@ -48,6 +54,7 @@ Rows of the project's own, from the same run:
 | calibrated code against 40 uA injected at the OTA inputs | within 1.5 codes | 0.99 codes | ff_cold |
 | the same with the other sign, and its conversion gain | within 1.5 codes, at least 20 dB | 0.07 codes, 27.69 dB | tt |
 | comparator decisions of the wrong sign, whole receiver | none | 0 | every corner |
+| residual offset after the search on the model, worst of 13 offsets from -6 to 6 mV (model_trim_sweep) | at most 2 mV | 0.341 mV | ss_hot |
 
 Each drawn block has a configuration of its own (kind analog, the same four corners), with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and one row on the block alone:
 
@@ -57,7 +64,7 @@ Each drawn block has a configuration of its own (kind analog, the same four corn
 | popmix_lo_final | 278 um2, 84.5 fF of wiring | crossing voltage of lop and lon at 928 MHz | at most 1.0 V | 0.959 V at tt (0.667 at ss_cold) |
 | popmix_ota | 78,286 um2, 12.4 pF of wiring | common-mode loop margin with a fixed feedback network | at least 65 deg | 71.9 deg at ff_cold (81.6 best) |
 
-In the chain bench cal_en came 2 us after a 1 us supply ramp, and the calibration finished 1.93 us after it at every corner, with cal_sat low. The planted faults (tests/faults/) are a comparator with its inputs swapped at the top level, which must fail comparator_polarity; a CMFB with its sense polarity reversed in the OTA's schematic and drawing alike, which must fail startup; and a half of one quad switch strapped to the wrong LO phase, which must fail LVS. The run caught all three. What is not built yet, and the stretch goals that are missed, are listed in signoff/pending. Wire and contact resistance are not extracted, and the design notes record what a trial with them showed.
+In the chain bench cal_en came 2 us after a 1 us supply ramp, and the calibration finished 1.93 us after it at every corner, with cal_sat low. The planted faults (tests/faults/) are a comparator with its inputs swapped at the top level, which must fail comparator_polarity; a CMFB with its sense polarity reversed in the OTA's schematic and drawing alike, which must fail startup; a half of one quad switch strapped to the wrong LO phase, which must fail LVS; bit 4 of the trim DAC given bit 5's current sources, which the model takes from the DAC bench and which must fail model_trim_sweep; and each trial bit of popmix_cal held one clock short, which must fail logic_bench. The run caught all four, and the quad's layout fault in its own configuration. The stretch goal that is missed is listed in signoff/pending. Wire and contact resistance are not extracted, and the design notes record what a trial with them showed.
 
 ![switch quad](doc/popmix_switch_quad.png)
 ![final LO inverters](doc/popmix_lo_final.png)
@@ -74,7 +81,7 @@ make          # builds the calibration logic, draws and extracts the core, and r
 make test     # tone-extraction and merge tests, logic testbench, signoff run on every configuration, signoff/pending
 ```
 
-`make layout` draws the three cells into build/layout, `make extract` extracts and merges them into build/pex, and `make pictures` redraws the PNG files in doc/. `.ci/run` installs the Debian packages it uses (make, tcl, tcllib, patch) and calls `make test`, which ends with the number of test suites that passed.
+`make layout` draws the three cells into build/layout, `make extract` extracts and merges them into build/pex, and `make pictures` redraws the layout pictures in doc/. `make flow` takes popmix_cal through the stock OpenROAD flow into build/flow. `make model-args` regenerates model/popmix_model_tt.args, the model's typical parameters that the logic and trim benches use, from the model bench at tt. `make model-records` writes doc/model_records.rst, the records too long for CI (a two-tone sweep from -45 to -10 dBm, a 200 us spectrum and calibration against 241 offsets from -12 to 12 mV), on the model with its typical parameters, failures included. `make datasheet-plots LABEL="..."` redraws the datasheet's plots from a whole run in build/signoff/popmix, with gnuplot (Debian's gnuplot-nox, which CI does not need). `.ci/run` installs the Debian packages it uses (make, tcl, tcllib, patch) and calls `make test`, which ends with the number of test suites that passed.
 
 ## Sign-off
 
@@ -87,30 +94,35 @@ The project is judged by `signoff`, a sign-off command installed on the machine,
 | cells/ | one SPICE subcircuit per block, and cells/popmix.spice, the top level with estimated wire loads of the blocks not drawn |
 | layout/ | one Magic script per drawn cell (popmix_switch_quad, popmix_lo_final, popmix_ota) and common.tcl, the few procedures two of them share |
 | rtl/ | popmix_cal.sv, the calibration search |
-| benches/ | ngspice decks, one per bench, their includes (receiver_sources.inc, settle.inc, loop_gain.inc), and trim_path.sv, the trim path model used by the trim bench |
-| tools/ | tone.tcl (phasors of the RF and IF tones from a transient), trim.tcl (the trim command bench), extract.tcl and merge.tcl (the extraction of the drawn cells), layout_png.py (layout pictures) |
-| tests/ | tone.test and merge.test (tcltest), popmix_cal_tb.sv (Icarus), cases/ (inputs written for the tests), faults/ (planted faults) |
+| model/ | popmix_model.sv (the real-number model), popmix_model_bench.sv (its gain, two-tone and calibration runs) and popmix_model_tt.args (typical parameters, generated by `make model-args`) |
+| flow/ | config.mk and popmix_cal.sdc for the stock OpenROAD flow |
+| benches/ | ngspice decks, one per bench, and their includes (receiver_sources.inc, settle.inc, loop_gain.inc). model_mixer.sp, model_baseband.sp and model_sweep.sp are the model's block runs |
+| tools/ | tone.tcl (phasors of the RF and IF tones from a transient), the command benches trim.tcl, model.tcl, logic.tcl and flow.tcl with command_bench.tcl (what two or more share), extract.tcl and merge.tcl (the extraction of the drawn cells), layout_png.py (layout pictures), datasheet_plots.tcl and model_records.tcl |
+| tests/ | tone.test, trim.test, datasheet_plots.test and merge.test (tcltest), popmix_logic_tb.sv and popmix_cal_reset_tb.sv (Icarus), cases/ (inputs written for the tests), faults/ (planted faults) |
 | signoff/ | popmix.toml, the three drawn blocks' configurations, the locked limits and the pending list |
-| doc/ | design_review.rst, error_budget.rst, notes.rst and the layout pictures |
+| doc/ | datasheet.rst with its plots, model_records.rst (generated), design_review.rst, error_budget.rst, notes.rst and the layout pictures |
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ except trim, which is a command bench (tools/trim.tcl). The CPU time is the user time of one run at tt with one thread on the extracted core, from the decks of the CI run named above (trim: the mean of its 32 samples, from the run's own timing file).
+Every bench is a plain ngspice deck in benches/ except trim, model, logic and flow, which are command benches in tools/. The time per run is the mean wall time of its runs in the CI run named above, with one thread a run and up to eight runs sharing the machine, which makes each run 1.25 to 1.8 times slower than alone (design notes, CI time). The seconds-long benches were not timed again.
 
-| Bench | Prints | Runs in CI | CPU per run |
+| Bench | Prints | Runs in CI | Time per run |
 |---|---|---|---|
-| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 103 s |
-| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 467 s |
-| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb | 32 | 99 s |
+| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 255 s |
+| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 1005 s |
+| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 236 s a sample |
+| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 335 s |
+| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 28 s |
+| flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 209 s |
 | baseband | bw_mhz | 4 | 1 s |
 | loop, loop_static | dm_pm_deg, cm_pm_deg, the smaller margin of the first and last crossing | 4 each | 2 s |
 | noise | nf_dsb_db (an estimate) | 4 | 1 s |
-| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 5 s, 15 s, 4 s |
-| polarity | polarity_errors | 4, and 4 for a fault | 10 s |
+| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 12 s, 36 s, 10 s |
+| polarity | polarity_errors | 4, and 4 for a fault | 22 s |
 | quad_ron, lo_final, ota_loop | rsw_ohm; cross_v and edge_ps; cm_pm_deg and dm_pm_deg (the drawn blocks' configurations) | 4 each | seconds |
 | lo, comparator, dac | characterisation figures of the LO path, comparator and DAC | none (no row uses them), run by `signoff sim` | 5 s, 23 s, 5 s (schematic, measured before the core was drawn) |
 | rx_capacitive | s11_db of the LO path and quad into C_BB alone, for doc/error_budget.rst | none, run by `make budget` | 30 s (schematic, measured before the core was drawn) |
 
-The whole `.ci/run` on a clean clone took 22 minutes of wall time on 8 cores and 130 minutes of user CPU (2 hours 10 minutes), within the 200-minute budget that lets a 2-core machine finish within the 120-minute limit. The planted faults took 38 s of the receiver's run, because the comparator fault now runs on the polarity bench.
+The whole `.ci/run` on a clean clone took 57 minutes of wall time on 8 cores and 302 minutes of user CPU. That is over both the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit and the 40 minutes of wall time asked for. The transistor runs that the rows need take nearly all of it (trim 126 min, chain 84 min, rx 51 min, model 45 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
 
-The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread.
+The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread, when the core was first drawn. The same deck at 915 MHz took 141 s alone on the machine of the CI run named above.
