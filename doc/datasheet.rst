@@ -112,7 +112,7 @@ Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high pass
 Key parameters
 --------------
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 40343ee. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+Every figure comes from the whole `.ci/run` on a clean clone of commit b11dcee. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -181,16 +181,16 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 40343ee. 
      - 1 us supply and bias ramp
      - extracted core
    * - Offset before trim at the OTA input, zero trim current
-     - 0.004
+     - 0.003
      - 0.139
-     - 0.434
+     - 0.435
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Residual offset after trim at the OTA input
-     - 0.008
-     - 0.208
-     - 0.527
+     - 0.006
+     - 0.210
+     - 0.624
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
@@ -237,7 +237,7 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 40343ee. 
      - 13 offsets at the OTA input
      - model
 
-The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a static sweep of the on-state network on transistors.
+The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a static sweep of the on-state network on transistors. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
 
 Calibration sequence
 --------------------

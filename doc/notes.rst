@@ -254,7 +254,7 @@ The first clean-clone run with the model, logic and flow benches took 301 min of
 2. Larger steps while the LO is static. chain spends its first 2.9 us with the LO static, and took 118 s of CPU there alone with the 50 ps maximum step that tools/tone.tcl needs in the tone window. With a 250 ps maximum step an rx slice with the LO running took 31.9 s against 25 s, 16% of its steps exceeded the 54 ps that the tone window needs, and a breakpoint every 50 ps in the window, to restore the fine grid there, made ngspice take 11 ps steps. Dropped.
 3. Shorter trim transients. The segments of the first trim transient went from 350 to 300 ns (4.2 time constants at ss_hot after the 100 ns window), the residual transient from 400 to 300 ns, and the comparator search from 8 to 6 trials (0.05 mV at the OTA input). Kept. This saves about a tenth of the trim bench.
 
-CI stays over both figures after these attempts. The shortfall is listed in signoff/pending with the figures of the last run.
+With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, with every row met and every fault caught, and each run took less time than in the first run (rx 204 s against 255 s, trim 156 s against 236 s a sample, chain 822 s against 1005 s), partly from the shorter trim and partly from less sharing. CI stays over both figures after these attempts, so the shortfall is listed in signoff/pending with the figures of that run.
 
 Drawn core and extraction
 -------------------------

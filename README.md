@@ -16,7 +16,7 @@ popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 oh
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 40343ee (57 minutes of wall time, 302 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit b11dcee (45 minutes of wall time, 235 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -29,10 +29,10 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit 403
 | DSB noise figure, an estimate | at most 9 dB | 8.36 dB | ss_hot | met, extracted core |
 | DSB noise figure at tt, an estimate (stretch) | at most 6 dB | 7.07 dB | tt | missed, gates nothing |
 | start-up settling, trim DAC included | at most 2000 ns | 738 ns | ss_cold | met, extracted core |
-| residual offset after trim, at the OTA input | at most 2 mV | 0.53 mV | tt, sample 6 | met, 8 samples a corner |
-| offset before trim, at the OTA input, zero trim current | printed | 0.004 to 0.434 mV | 32 samples | printed |
+| residual offset after trim, at the OTA input | at most 2 mV | 0.62 mV | ss_hot, sample 6 | met, 8 samples a corner |
+| offset before trim, at the OTA input, zero trim current | printed | 0.003 to 0.435 mV | 32 samples | printed |
 | whole receiver from a supply ramp, calibrates, then converts (function_typical) | at least 20 dB | 27.69 dB | tt | met, extracted core |
-| the same at every corner (function) | at least 20 dB | 25.76 dB | ss_hot | met, extracted core |
+| the same at every corner (function) | at least 20 dB | 25.75 dB | ss_hot | met, extracted core |
 | calibration time on the model (calibration_time_model) | at most 5 us | 1.925 us | every corner | met, model |
 | calibration time on the logic bench (calibration_time_logic) | at most 5 us | 1.950 us | | met, logic |
 | model gain less transistor gain (model_agreement) | at most 0.5 dB | 0.118 dB | ff_cold | met, model against extracted core |
@@ -64,7 +64,7 @@ Each drawn block has a configuration of its own (kind analog, the same four corn
 | popmix_lo_final | 278 um2, 84.5 fF of wiring | crossing voltage of lop and lon at 928 MHz | at most 1.0 V | 0.959 V at tt (0.667 at ss_cold) |
 | popmix_ota | 78,286 um2, 12.4 pF of wiring | common-mode loop margin with a fixed feedback network | at least 65 deg | 71.9 deg at ff_cold (81.6 best) |
 
-In the chain bench cal_en came 2 us after a 1 us supply ramp, and the calibration finished 1.93 us after it at every corner, with cal_sat low. The planted faults (tests/faults/) are a comparator with its inputs swapped at the top level, which must fail comparator_polarity; a CMFB with its sense polarity reversed in the OTA's schematic and drawing alike, which must fail startup; a half of one quad switch strapped to the wrong LO phase, which must fail LVS; bit 4 of the trim DAC given bit 5's current sources, which the model takes from the DAC bench and which must fail model_trim_sweep; and each trial bit of popmix_cal held one clock short, which must fail logic_bench. The run caught all four, and the quad's layout fault in its own configuration. The stretch goal that is missed is listed in signoff/pending. Wire and contact resistance are not extracted, and the design notes record what a trial with them showed.
+In the chain bench cal_en came 2 us after a 1 us supply ramp, and the calibration finished 1.93 us after it at every corner, with cal_sat low. The planted faults (tests/faults/) are a comparator with its inputs swapped at the top level, which must fail comparator_polarity; a CMFB with its sense polarity reversed in the OTA's schematic and drawing alike, which must fail startup; a half of one quad switch strapped to the wrong LO phase, which must fail LVS; bit 4 of the trim DAC given bit 5's current sources, which the model takes from the DAC bench and which must fail model_trim_sweep; and each trial bit of popmix_cal held one clock short, which must fail logic_bench. The run caught all five (four in popmix, the quad's layout fault in its own configuration). The stretch goal that is missed, and the CI time, which is over its budget, are listed in signoff/pending. Wire and contact resistance are not extracted, and the design notes record what a trial with them showed.
 
 ![switch quad](doc/popmix_switch_quad.png)
 ![final LO inverters](doc/popmix_lo_final.png)
@@ -74,11 +74,11 @@ The pictures are drawn by tools/layout_png.py from the GDS that `make layout` wr
 
 ## Setting up
 
-Two commands do all the set-up on a machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Magic and the SKY130 PDK under $PDK_ROOT):
+Two commands do all the set-up on a machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, and the SKY130 PDK under $PDK_ROOT):
 
 ```
 make          # builds the calibration logic, draws and extracts the core, and runs the rx bench at typical
-make test     # tone-extraction and merge tests, logic testbench, signoff run on every configuration, signoff/pending
+make test     # tool tests, merge tests, logic benches, signoff run on every configuration, signoff/pending
 ```
 
 `make layout` draws the three cells into build/layout, `make extract` extracts and merges them into build/pex, and `make pictures` redraws the layout pictures in doc/. `make flow` takes popmix_cal through the stock OpenROAD flow into build/flow. `make model-args` regenerates model/popmix_model_tt.args, the model's typical parameters that the logic and trim benches use, from the model bench at tt. `make model-records` writes doc/model_records.rst, the records too long for CI (a two-tone sweep from -45 to -10 dBm, a 200 us spectrum and calibration against 241 offsets from -12 to 12 mV), on the model with its typical parameters, failures included. `make datasheet-plots LABEL="..."` redraws the datasheet's plots from a whole run in build/signoff/popmix, with gnuplot (Debian's gnuplot-nox, which CI does not need). `.ci/run` installs the Debian packages it uses (make, tcl, tcllib, patch) and calls `make test`, which ends with the number of test suites that passed.
@@ -104,25 +104,25 @@ The project is judged by `signoff`, a sign-off command installed on the machine,
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ except trim, model, logic and flow, which are command benches in tools/. The time per run is the mean wall time of its runs in the CI run named above, with one thread a run and up to eight runs sharing the machine, which makes each run 1.25 to 1.8 times slower than alone (design notes, CI time). The seconds-long benches were not timed again.
+Every bench is a plain ngspice deck in benches/ except trim, model, logic and flow, which are command benches in tools/. The time per run is the mean wall time of its runs in the CI run named above, with one thread a run and up to eight runs sharing the machine, which makes each run 1.25 to 1.8 times slower than alone (design notes, CI time). The benches that take seconds (baseband, loop, noise and the characterisation decks) keep the times measured for the previous landing.
 
 | Bench | Prints | Runs in CI | Time per run |
 |---|---|---|---|
-| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 255 s |
-| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 1005 s |
-| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 236 s a sample |
-| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 335 s |
-| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 28 s |
-| flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 209 s |
+| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 204 s |
+| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 822 s |
+| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 156 s a sample |
+| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 234 s |
+| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 20 s |
+| flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 148 s |
 | baseband | bw_mhz | 4 | 1 s |
 | loop, loop_static | dm_pm_deg, cm_pm_deg, the smaller margin of the first and last crossing | 4 each | 2 s |
 | noise | nf_dsb_db (an estimate) | 4 | 1 s |
-| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 12 s, 36 s, 10 s |
-| polarity | polarity_errors | 4, and 4 for a fault | 22 s |
+| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 9 s, 21 s, 6 s |
+| polarity | polarity_errors | 4, and 4 for a fault | 16 s |
 | quad_ron, lo_final, ota_loop | rsw_ohm; cross_v and edge_ps; cm_pm_deg and dm_pm_deg (the drawn blocks' configurations) | 4 each | seconds |
-| lo, comparator, dac | characterisation figures of the LO path, comparator and DAC | none (no row uses them), run by `signoff sim` | 5 s, 23 s, 5 s (schematic, measured before the core was drawn) |
+| lo, comparator, dac | characterisation figures of the LO path, comparator and DAC (dac also each bit's current) | lo none, run by `signoff sim`; comparator and dac inside every model run | 5 s, 23 s, 5 s (schematic, measured before the core was drawn) |
 | rx_capacitive | s11_db of the LO path and quad into C_BB alone, for doc/error_budget.rst | none, run by `make budget` | 30 s (schematic, measured before the core was drawn) |
 
-The whole `.ci/run` on a clean clone took 57 minutes of wall time on 8 cores and 302 minutes of user CPU. That is over both the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit and the 40 minutes of wall time asked for. The transistor runs that the rows need take nearly all of it (trim 126 min, chain 84 min, rx 51 min, model 45 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
+The whole `.ci/run` on a clean clone took 45 minutes of wall time on 8 cores and 235 minutes of user CPU. That is over both the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit and the 40 minutes of wall time asked for. The transistor runs that the rows need take nearly all of it (trim 83 min, chain 68 min, rx 41 min, model 31 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
 
 The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread, when the core was first drawn. The same deck at 915 MHz took 141 s alone on the machine of the CI run named above.
