@@ -248,11 +248,13 @@ The first constraints for the stock flow treated cmp like cal_en, as an asynchro
 CI time
 -------
 
-The first clean-clone run with the model, logic and flow benches took 301 min of user CPU and 57 min of wall time on 8 cores (`.ci/run` on commit 40343ee), against 200 min and 40 min. Every row was met and every fault caught. The time went to the transistor runs that the rows ask for: trim 120 min (32 samples), chain 83 min (5 runs), rx 48 min (12 runs), the model bench 44 min (4 runs and 4 for its fault), the rest about 6 min. Three attempts were made.
+The first clean-clone run with the model, logic and flow benches took 301 min of user CPU and 57 min of wall time on 8 cores (`.ci/run` on commit 40343ee), against 200 min and 40 min. Every row was met and every fault caught. The time went to the transistor runs that the rows ask for: trim 120 min (32 samples), chain 83 min (5 runs), rx 48 min (12 runs), the model bench 44 min (4 runs and 4 for its fault), the rest about 6 min. Four attempts were made.
 
 1. Per-run cost. The rx deck at tt and 915 MHz from that run took 141 s of CPU alone on this machine against 106 s recorded for the same deck in the previous landing, and 238 to 257 s while eight runs shared the machine. Eight copies of a 0.3 us slice of the same deck took 30 to 35 s each against 25 s alone, so the sharing costs between 1.25 and 1.8 times, more for the long runs. The CPU figure therefore depends on how many runs share the machine. Not a fix, a measurement.
 2. Larger steps while the LO is static. chain spends its first 2.9 us with the LO static, and took 118 s of CPU there alone with the 50 ps maximum step that tools/tone.tcl needs in the tone window. With a 250 ps maximum step an rx slice with the LO running took 31.9 s against 25 s, 16% of its steps exceeded the 54 ps that the tone window needs, and a breakpoint every 50 ps in the window, to restore the fine grid there, made ngspice take 11 ps steps. Dropped.
 3. Shorter trim transients. The segments of the first trim transient went from 350 to 300 ns (4.2 time constants at ss_hot after the 100 ns window), the residual transient from 400 to 300 ns, and the comparator search from 8 to 6 trials (0.05 mV at the OTA input). Kept. This saves about a tenth of the trim bench.
+
+4. A 50 ps maximum step in rx. The rx deck at tt and 915 MHz took 137 s of CPU against 167 s with its 25 ps step (two runs side by side), which would save about 11 min over the rx and model runs of CI. The trim transients gained nothing from it (69 s against 67 s for the first transient). Not applied, because it raises the interpolation bound of tools/tone.tcl from 0.015 to 0.06 dB and CI would still be over both figures.
 
 With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, with every row met and every fault caught, and each run took less time than in the first run (rx 204 s against 255 s, trim 156 s against 236 s a sample, chain 822 s against 1005 s), partly from the shorter trim and partly from less sharing. CI stays over both figures after these attempts, so the shortfall is listed in signoff/pending with the figures of that run.
 
