@@ -1,3 +1,5 @@
+set bench_root [file normalize [file join [file dirname [info script]] ..]]
+
 # plain decimals only: ngspice can print nan or inf, which string is double takes, and such a value
 # must count as missing
 proc number {text} {
@@ -68,4 +70,33 @@ proc signoff_paths {} {
     }
     return [dict create root [pwd] dir [file normalize $env(SIGNOFF_DIR)] \
         header [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)]]
+}
+
+# the model and its bench with popmix_cal, compiled into vvp
+proc compile_model {vvp} {
+    global bench_root
+    if {[catch {exec iverilog -g2012 -o $vvp [file join $bench_root model popmix_model.sv] \
+            [file join $bench_root model popmix_model_bench.sv] [file join $bench_root rtl popmix_cal.sv] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+}
+
+# one run of the model bench in a mode, its output kept in log and its name = value lines returned
+proc run_model {vvp log plusargs mode args} {
+    if {[catch {exec vvp -n $vvp +mode=$mode {*}$args {*}$plusargs 2>@1} text]} {
+        fail "model ($mode): [lindex [split $text \n] 0]"
+    }
+    set channel [open $log w]
+    puts $channel $text
+    close $channel
+    set values {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [number $value]} {
+            dict set values $key $value
+        }
+    }
+    if {[dict size $values] == 0} {
+        fail "model ($mode) printed no figures, see $log"
+    }
+    return $values
 }

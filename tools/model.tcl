@@ -258,9 +258,7 @@ parameter seed $noise_seed "" "fixed"
 
 # the model in icarus, with popmix_cal for the search
 set vvp [file join $dir popmix_model.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp model/popmix_model.sv model/popmix_model_bench.sv rtl/popmix_cal.sv 2>@1} message]} {
-    fail "iverilog: $message"
-}
+compile_model $vvp
 set arguments {}
 foreach entry $parameters {
     lassign $entry name value
@@ -272,27 +270,15 @@ set channel [open [file join $dir model.args] w]
 puts $channel [join $arguments "\n"]
 close $channel
 
-proc run_model {mode args} {
+proc model_run {mode args} {
     global vvp arguments dir
-    if {[catch {exec vvp -n $vvp +mode=$mode {*}$args {*}$arguments 2>@1} text]} {
-        fail "model ($mode): [lindex [split $text \n] 0]"
-    }
-    set channel [open [file join $dir model_$mode.log] w]
-    puts $channel $text
-    close $channel
-    set values {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-            dict set values $key $value
-        }
-    }
-    return $values
+    return [run_model $vvp [file join $dir model_$mode.log] $arguments $mode {*}$args]
 }
 
-set gain [run_model gain]
+set gain [model_run gain]
 set gain_model [value $gain gain_db "model gain"]
 
-set tones [run_model two_tone +low_dbm=$low_dbm +high_dbm=$high_dbm]
+set tones [model_run two_tone +low_dbm=$low_dbm +high_dbm=$high_dbm]
 foreach level {low high} {
     set fundamental($level) [value $tones ${level}_fund_dbv "model two-tone"]
     set product($level) [value $tones ${level}_im3_dbv "model two-tone"]
@@ -309,7 +295,7 @@ if {abs($slope - 3) > 0.3} {
 }
 set iip3 [expr {$input(low) + ($fundamental(low) - $product(low)) / 2}]
 
-set calibration [run_model calibration +from_mv=$sweep_from_mv +to_mv=$sweep_to_mv +count=$sweep_count \
+set calibration [model_run calibration +from_mv=$sweep_from_mv +to_mv=$sweep_to_mv +count=$sweep_count \
     +trace=[file join $dir model_trace.txt]]
 set worst 0.0
 set saturated 0

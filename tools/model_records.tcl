@@ -27,34 +27,16 @@ set offset_count 241
 set residual_limit_mv 2.0
 
 set vvp [file join $work popmix_model.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp [file join $root model popmix_model.sv] \
-        [file join $root model popmix_model_bench.sv] [file join $root rtl popmix_cal.sv] 2>@1} message]} {
-    fail "iverilog: $message"
-}
+compile_model $vvp
 set plusargs [lmap {name value} [read_arguments $parameters] {string cat + $name = $value}]
 
-proc run_model {mode args} {
+proc model_run {mode args} {
     global vvp plusargs work
-    if {[catch {exec vvp -n $vvp +mode=$mode {*}$args {*}$plusargs 2>@1} text]} {
-        fail "model ($mode): [lindex [split $text \n] 0]"
-    }
-    set channel [open [file join $work $mode.log] w]
-    puts $channel $text
-    close $channel
-    set values {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [number $value]} {
-            dict set values $key $value
-        }
-    }
-    if {[dict size $values] == 0} {
-        fail "model ($mode) printed no figures"
-    }
-    return $values
+    return [run_model $vvp [file join $work $mode.log] $plusargs $mode {*}$args]
 }
 
 # two-tone sweep
-set levels [run_model levels +low_dbm=$low_dbm +high_dbm=$high_dbm +step_db=$step_db]
+set levels [model_run levels +low_dbm=$low_dbm +high_dbm=$high_dbm +step_db=$step_db]
 set sweep {}
 for {set n 0} {[dict exists $levels level${n}_level_dbm]} {incr n} {
     set input [value $levels level${n}_level_dbm "two-tone sweep"]
@@ -69,7 +51,7 @@ if {[llength $sweep] < 3} {
 
 # long spectrum of the output with two tones
 set record [file join $work record.txt]
-run_model record +level_dbm=$spectrum_dbm +length_us=$spectrum_us +record=$record
+model_run record +level_dbm=$spectrum_dbm +length_us=$spectrum_us +record=$record
 set channel [open $record]
 gets $channel
 set times {}
@@ -101,7 +83,7 @@ for {set frequency $spectrum_step_hz} {$frequency <= $spectrum_top_hz + 1} {set 
 }
 
 # calibration over many offsets
-set calibration [run_model calibration +from_mv=$offset_from_mv +to_mv=$offset_to_mv +count=$offset_count]
+set calibration [model_run calibration +from_mv=$offset_from_mv +to_mv=$offset_to_mv +count=$offset_count]
 set runs {}
 for {set run 1} {$run <= $offset_count} {incr run} {
     lappend runs [list [value $calibration cal${run}_offset_mv "calibration"] \

@@ -320,21 +320,15 @@ set cmp_offset [comparator_offset [value $comparator cmp_offset comparator] $sea
 
 # search by popmix_cal on the model, set to the figures above
 set vvp [file join $dir popmix_model.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp model/popmix_model.sv model/popmix_model_bench.sv rtl/popmix_cal.sv 2>@1} message]} {
-    fail "iverilog: $message"
-}
+compile_model $vvp
 set vout_search [search_output $vout_mid $noise_gain $injected_mv]
 set arguments [model_arguments [read_arguments model/popmix_model_tt.args] $vout_search $noise_gain $step_out \
     $cmp_offset [expr {$seed eq "" ? 1 : $seed}]]
 set plusargs [lmap {key value} $arguments {string cat + $key = $value}]
-if {[catch {exec vvp -n $vvp +mode=calibration +from_mv=0 +to_mv=0 +count=0 {*}$plusargs 2>@1} search]} {
-    fail "model: $search"
-}
-set channel [open [file join $dir search.log] w]
-puts $channel $search
-close $channel
-if {![regexp -line {^cal0_code = (\d+)$} $search -> code]} {
-    fail "the model printed no code"
+set search [run_model $vvp [file join $dir search.log] $plusargs calibration +from_mv=0 +to_mv=0 +count=0]
+set code [value $search cal0_code "the model"]
+if {![string is integer -strict $code]} {
+    fail "the model printed code $code"
 }
 
 # second transient: the chosen code with the injected offset
