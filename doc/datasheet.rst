@@ -112,7 +112,7 @@ Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high pass
 Key parameters
 --------------
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit b11dcee. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+Every figure comes from the whole `.ci/run` on a clean clone of commit 363df3d. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
 
 .. list-table::
    :header-rows: 1

@@ -256,7 +256,7 @@ The first clean-clone run with the model, logic and flow benches took 301 min of
 
 4. A 50 ps maximum step in rx. The rx deck at tt and 915 MHz took 137 s of CPU against 167 s with its 25 ps step (two runs side by side), which would save about 11 min over the rx and model runs of CI. The trim transients gained nothing from it (69 s against 67 s for the first transient). Not applied, because it raises the interpolation bound of tools/tone.tcl from 0.015 to 0.06 dB and CI would still be over both figures.
 
-With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, with every row met and every fault caught, and each run took less time than in the first run (rx 204 s against 255 s, trim 156 s against 236 s a sample, chain 822 s against 1005 s), partly from the shorter trim and partly from less sharing. CI stays over both figures after these attempts, so the shortfall is listed in signoff/pending with the figures of that run.
+With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, with every row met and every fault caught, and each run took less time than in the first run (rx 204 s against 255 s, trim 156 s against 236 s a sample, chain 822 s against 1005 s), partly from the shorter trim and partly from less sharing. The last run, of commit 363df3d, which differs from b11dcee only in sharing one procedure among the scripts that run the model, took 207 min of user CPU and 37 min of wall time with the same figures, so the wall time is within its 40 min while the CPU time stays 7 min over. The run-to-run spread of these two runs with the same benches (235 and 207 min) is larger than the shortfall, so the CPU figure is listed in signoff/pending with the figures of the last run.
 
 Drawn core and extraction
 -------------------------

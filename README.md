@@ -16,7 +16,7 @@ popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 oh
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit b11dcee (45 minutes of wall time, 235 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 363df3d (37 minutes of wall time, 207 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -108,21 +108,21 @@ Every bench is a plain ngspice deck in benches/ except trim, model, logic and fl
 
 | Bench | Prints | Runs in CI | Time per run |
 |---|---|---|---|
-| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 204 s |
-| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 822 s |
-| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 156 s a sample |
-| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 234 s |
-| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 20 s |
+| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 181 s |
+| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 647 s |
+| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 147 s a sample |
+| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 227 s |
+| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 15 s |
 | flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 148 s |
 | baseband | bw_mhz | 4 | 1 s |
 | loop, loop_static | dm_pm_deg, cm_pm_deg, the smaller margin of the first and last crossing | 4 each | 2 s |
 | noise | nf_dsb_db (an estimate) | 4 | 1 s |
-| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 9 s, 21 s, 6 s |
-| polarity | polarity_errors | 4, and 4 for a fault | 16 s |
+| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 7 s, 25 s, 7 s |
+| polarity | polarity_errors | 4, and 4 for a fault | 15 s |
 | quad_ron, lo_final, ota_loop | rsw_ohm; cross_v and edge_ps; cm_pm_deg and dm_pm_deg (the drawn blocks' configurations) | 4 each | seconds |
 | lo, comparator, dac | characterisation figures of the LO path, comparator and DAC (dac also each bit's current) | lo none, run by `signoff sim`; comparator and dac inside every model run | 5 s, 23 s, 5 s (schematic, measured before the core was drawn) |
 | rx_capacitive | s11_db of the LO path and quad into C_BB alone, for doc/error_budget.rst | none, run by `make budget` | 30 s (schematic, measured before the core was drawn) |
 
-The whole `.ci/run` on a clean clone took 45 minutes of wall time on 8 cores and 235 minutes of user CPU. That is over both the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit and the 40 minutes of wall time asked for. The transistor runs that the rows need take nearly all of it (trim 83 min, chain 68 min, rx 41 min, model 31 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
+The whole `.ci/run` on a clean clone took 37 minutes of wall time on 8 cores and 207 minutes of user CPU. That is within the 40 minutes of wall time asked for, but over the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit. The transistor runs that the rows need take nearly all of it (trim 78 min, chain 54 min, rx 36 min, model 30 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
 
 The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread, when the core was first drawn. The same deck at 915 MHz took 141 s alone on the machine of the CI run named above.
