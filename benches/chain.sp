@@ -63,6 +63,7 @@ vinj inj_probe 0 {inj_ua}
 .save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 .control
+set num_threads=1
 * 50 ps steps at most: tools/tone.tcl needs a twentieth of the rf period
 tran 50p $&run_end 0 50p
 let vport = v(rfp) - v(rfn)

@@ -181,6 +181,7 @@ vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)"
         set clock "* comparator clock held low\nvclk clk_src 0 0"
     }
     return "trim bench: $title
+.option klu
 .include $header
 .include $netlist
 .include [file join $root cells popmix.spice]
@@ -206,6 +207,7 @@ vinj ota_inp bbp [pwl $injection]
 [wiring $inputs]
 
 .control
+set num_threads=1
 $control
 rusage all
 .endc
