@@ -30,7 +30,6 @@ xwout out 0 popmix_comparator_wires
 .include cells/popmix.spice
 
 .control
-set num_threads=1
 save v(out) v(clk)
 let t_check = 2*tclk
 let t_stop = 2.1*tclk

@@ -32,7 +32,6 @@ xwire bbp bbn 0 popmix_trim_dac_wires
 .option method=gear
 
 .control
-set num_threads=1
 save i(vbbp) i(vbbn)
 let tstop = 64*tcode
 let tmax = tcode/50

@@ -31,7 +31,6 @@ vbbp bbp 0 0.5
 vbbn bbn 0 0.5
 
 .control
-set num_threads=1
 save v(lop) v(lon) i(vlo)
 let period = 1/flo
 let tstop = 24*period

@@ -33,7 +33,6 @@ clonmid lon mid 11.3f
 clolo lop lon 4.4f
 
 .control
-set num_threads=1
 save v(lop) v(lon)
 let period = 1/flo
 let tstop = 21*period

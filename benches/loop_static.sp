@@ -36,7 +36,6 @@ ioutp 0 outp dc 0 ac 0
 ioutn 0 outn dc 0 ac 0
 
 .control
-set num_threads=1
 set inp = x1.bbp
 set inn = x1.bbn
 set cms = x1.xota.cms

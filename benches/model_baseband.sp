@@ -37,7 +37,6 @@ voutn out3n 0 0.5
 xbb3 bb3p bb3n out3p out3n 0 popmix_baseband
 
 .control
-set num_threads=1
 op
 let bb_dc = (v(x1.bbp) + v(x1.bbn)) / 2
 echo "bb_dc = $&bb_dc"

@@ -26,7 +26,6 @@ vbb2 bb1n 0 {v_bb}
 xsweep rf1p rf1n gate 0 bb1p bb1n 0 popmix_switch_quad
 
 .control
-set num_threads=1
 save v(lop) v(lon) i(vbb1) i(vbb2)
 let tstop = 12 * t_lo
 let tstart = 10 * t_lo

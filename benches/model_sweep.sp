@@ -28,7 +28,6 @@ rsn sn rfn 25
 x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
 
 .control
-set num_threads=1
 dc vsweep -15m 15m 1.5m
 let vout = v(outp) - v(outn)
 set wr_singlescale

@@ -34,7 +34,6 @@ vclk cmp_clk 0 0
 x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
 
 .control
-set num_threads=1
 op
 
 * gain from the source emf (1 V differential) to the differential output

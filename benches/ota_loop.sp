@@ -34,7 +34,6 @@ ioutp 0 outp dc 0 ac 0
 ioutn 0 outn dc 0 ac 0
 
 .control
-set num_threads=1
 set inp = bbp
 set inn = bbn
 set cms = x1.cms

@@ -36,7 +36,6 @@ iinj x1.bbn x1.bbp pwl(0 {inj} 300n {inj} 301n {-inj})
 .save v(outp) v(outn) v(cmp)
 
 .control
-set num_threads=1
 tran 100p 600n 0 100p
 let vout = v(outp) - v(outn)
 

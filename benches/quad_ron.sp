@@ -19,7 +19,6 @@ irfn2 0 rfn2 {itest}
 xlon rfp2 rfn2 0 vdd bbp2 bbn2 0 popmix_switch_quad
 
 .control
-set num_threads=1
 op
 let r1 = (v(rfp1) - v(bbp1)) / itest
 let r2 = (v(rfn1) - v(bbn1)) / itest

@@ -30,7 +30,6 @@ x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk
 .save v(rfp) v(rfn) v(outp) v(outn) v(vdd) i(vip) i(vin) i(vdd)
 
 .control
-set num_threads=1
 tran 25p 1.5u 0.45u 25p
 let vport = v(rfp) - v(rfn)
 let iport = (i(vip) - i(vin)) / 2

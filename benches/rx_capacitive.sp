@@ -29,7 +29,6 @@ rbbn vb bbn 1meg
 .save v(rfp) v(rfn) v(bbp) v(bbn) i(vip) i(vin)
 
 .control
-set num_threads=1
 tran 25p 1.5u 0.45u 25p
 let vport = v(rfp) - v(rfn)
 let iport = (i(vip) - i(vin)) / 2

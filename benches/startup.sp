@@ -30,7 +30,6 @@ x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk
 
 * dc values give the operating point at full supply, the reference for settling
 .control
-set num_threads=1
 set run_to = 7u
 set judge_from = 1u
 set judge_dac = 1

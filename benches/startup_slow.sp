@@ -32,7 +32,6 @@ x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk
 * the trim dac's power-on bypass does not run again here, and its filters take several us to
 * recover, so only the ota is judged
 .control
-set num_threads=1
 set run_to = 28u
 set judge_from = 22u
 set judge_dac = 0

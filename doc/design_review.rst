@@ -192,3 +192,13 @@ The real-number model, the logic benches and the stock flow were built against t
      - low
      - None yet. A change of the trim bench's segment or settle times must keep each window inside its transient.
      - tests/trim.test checks the windows that the bench writes into its decks.
+   * - 28
+     - The trim bench read each segment as one average ending 300 ns after its change, while the baseband still moved with a time constant of about 73 ns at ss_hot. The residual transient starts from the operating point with the LO static, so the residual of ss_hot sample 6 read 0.62 mV against 0.47 mV settled.
+     - medium
+     - Three short averages 40 ns apart at the end of each 200 ns segment, extrapolated for one pole. A segment whose averages do not fall by a steady ratio stops the run.
+     - residual_offset at four corners with 8 samples; tests/trim.test for the extrapolation and its refusals.
+   * - 29
+     - ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds an XSPICE device. One such device added to a 0.4 us slice of rx raised its time points from 14,076 to 34,204, and chain, the only bench with the logic in it, ran to a tighter truncation tolerance than the benches its figures are compared with.
+     - low
+     - chain sets xtrtol to 7, the value of every other bench.
+     - function_typical, function and the calibration rows of chain.

@@ -192,6 +192,11 @@ Trim bench runs over its CPU budget
 
 The first trim runs took 122 s for the 1.2 us transient, 81 s for the comparator search and 46 s for the 0.5 us transient at tt. A maximum step of 20 ps in each of the ten short comparator transients had forced 5000 points per trial, and the clock edges alone need far fewer, so the search now leaves the step to the edges and takes 17 to 24 s. The LO transients need about 45 accepted points per LO period at any maximum step from 50 to 250 ps, and KLU is already the solver, so they stay near 2 ms per point.
 
+Trim segments read before the baseband settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trim segment was read as one 91-period average (100 ns) ending 300 ns after its change. Longer runs of the decks of ss_hot sample 6 (800 ns for the residual, 1.5 us for the step) showed that the baseband was still moving with one time constant of about 73 ns: the residual transient, which starts from the operating point with the LO static, read -11.62 mV at the output against -8.77 mV settled, so the residual row carried 0.15 mV of settling error at the OTA input (0.62 mV printed against 0.47 mV). Each segment is now 200 ns long and is read as three 9-period averages 40 ns apart, the last at its end; the final value adds the sum of the remaining differences, which fall by a fixed ratio for one pole (tools/trim.tcl, settle). On the same decks this left -0.23 mV of error at the output for the residual (0.012 mV at the input) and under 0.01 mV for the other segments. A change of under 10 uV between the last two averages counts as settled, and averages that grow, turn back or fall by a ratio above 0.9 stop the run. With all four segments at 200 ns in place of 300 ns, the trim bench simulates 800 ns with the LO running in place of 1.2 us, and over the 32 samples the model's predicted output at the chosen code now agrees with the transistors within 0.027 mV at the input, against 0.12 mV before.
+
 Mismatch draws follow the instance order
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -201,6 +206,8 @@ Tone extractor accepted coarse transient grids
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first tone extractor accepted any grid with ten samples per RF period on average and no step above a quarter period. Linear interpolation scales a tone by about 1 - (pi h / T)^2 / 3 for a step h, which is 2 dB at a quarter period, so a coarse run could have passed with a wrong gain. The largest step is now a twentieth of the RF period (0.07 dB at most), which the receiver benches meet with their 25 ps maximum step.
+
+That scale still cost up to 0.06 dB of gain at the 50 ps step of chain. The extractor now applies its own weights to a unit tone on the same grid and divides each phasor by the result, which removes the scale for the tone itself; S11, a ratio of two phasors at one frequency, is unchanged. On a test grid of steps from 30 to 54 ps the gain error went from 0.047 dB to 0.0004 dB (tests/tone.test, tone-1.10), so rx now runs with a 50 ps maximum step as well.
 
 Tail probe lost to extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

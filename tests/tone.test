@@ -132,6 +132,13 @@ test tone-1.9 {engineering suffixes and plain numbers agree} -body {
     expr {$status_plain == 0 && $plain eq $suffix}
 } -result 1
 
+test tone-1.10 {gain and s11 on a grid of steps up to a twentieth of the RF period} -body {
+    set coarse [write_run [file join $scratch coarse.txt] min_step 30e-12 max_step 54e-12]
+    lassign [tone {*}$window_options $coarse] status output
+    list $status [expr {abs([figure $output gain_db] - 20.0 * log10(28.0)) < 0.005}] \
+        [expr {abs([figure $output s11_db] - [s11_of 45.0 8.0 50.0]) < 0.005}]
+} -result {0 1 1}
+
 # rejected inputs
 test tone-2.1 {missing file} -body {
     tone {*}$window_options [file join $scratch absent.txt]

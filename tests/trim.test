@@ -11,7 +11,10 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 set t_lo [expr {1.0 / 915e6}]
-set lo_periods 91
+set lo_periods 9
+set spacing 40e-9
+set settled_floor 10e-6
+set ratio_limit 0.9
 
 proc read_text {path} {
     set channel [open $path]
@@ -76,7 +79,7 @@ proc figure {output name} {
 }
 
 # averages of a deck as {name from to}
-proc averages {path} {
+proc deck_averages {path} {
     set found {}
     foreach {-> name from to} [regexp -all -inline -line {^meas tran (\w+) avg vout from=(\S+) to=(\S+)$} [read_text $path]] {
         lappend found [list $name $from $to]
@@ -88,20 +91,56 @@ proc averages {path} {
 test trim-1.1 {window of whole lo periods ending at the given time} -body {
     lassign [window 350e-9 $t_lo $lo_periods] from to
     list [numbers %.6e $from $to] [format %.9f [expr {($to - $from) / $t_lo}]]
-} -result {{2.505464e-07 3.500000e-07} 91.000000000}
+} -result {{3.401639e-07 3.500000e-07} 9.000000000}
 
 test trim-1.2 {period and count are not interchangeable} -body {
     numbers %.4e {*}[window 1e-6 2e-9 3]
 } -result {9.9400e-07 1.0000e-06}
 
 test trim-1.3 {window that would start before time zero} -body {
-    window 50e-9 $t_lo $lo_periods
-} -returnCodes error -errorCode TRIM -match glob -result {91 periods of * s ending at 50e-9 s start before time zero}
+    window 5e-9 $t_lo $lo_periods
+} -returnCodes error -errorCode TRIM -match glob -result {9 periods of * s ending at 5e-9 s start before time zero}
 
-test trim-1.4 {average card of a deck} -body {
-    regexp {^meas tran vout_probe avg vout from=(\S+) to=7e-07$} [average vout_probe 7e-07] -> from
-    format %.6e $from
-} -result 6.005464e-07
+test trim-1.4 {average cards of a deck, spacing apart and the last at the end} -body {
+    lmap card [split [averages vout_probe 4e-07] \n] {
+        regexp {^meas tran (\w+) avg vout from=(\S+) to=(\S+)$} $card -> name from to
+        list $name [numbers %.6e $from $to]
+    }
+} -result {{vout_probe_1 {3.101639e-07 3.200000e-07}} {vout_probe_2 {3.501639e-07 3.600000e-07}} {vout_probe_3 {3.901639e-07 4.000000e-07}}}
+
+# settling
+test trim-1.5 {final value of a rising exponential} -body {
+    format %.9f [settle 0.2 0.6 0.8 $settled_floor $ratio_limit]
+} -result 1.000000000
+
+test trim-1.6 {final value of a falling exponential below zero} -body {
+    format %.9f [settle 0.35e-3 -0.05e-3 -0.25e-3 $settled_floor $ratio_limit]
+} -result -0.000450000
+
+test trim-1.7 {uneven ratio} -body {
+    format %.9f [settle 0.0 0.9 0.99 $settled_floor $ratio_limit]
+} -result 1.000000000
+
+test trim-1.8 {a last change within the floor counts as settled} -body {
+    settle 0.012 0.0125 0.012505 $settled_floor $ratio_limit
+} -result 0.012505
+
+test trim-1.9 {averages that move apart do not settle} -body {
+    settle 0.010 0.011 0.013 $settled_floor $ratio_limit
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.011, 0.013 V do not settle as one pole}
+
+test trim-1.10 {averages that turn back do not settle as one pole} -body {
+    settle 0.010 0.012 0.011 $settled_floor $ratio_limit
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.012, 0.011 V do not settle as one pole}
+
+test trim-1.11 {a first pair that stands still gives no ratio} -body {
+    settle 0.010 0.010 0.011 $settled_floor $ratio_limit
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.01, 0.011 V do not settle as one pole}
+
+test trim-1.12 {final value of each segment of a logged deck} -body {
+    set values [logged trim_tran1.log]
+    numbers %.6e {*}[lmap name {vout_mid vout_probe vout_step} {settled $values $name tran1}]
+} -result {9.500000e-03 1.950000e-02 2.550000e-02}
 
 # noise gain
 test trim-2.1 {noise gain from the probe} -body {
@@ -189,32 +228,32 @@ test trim-6.3 {before trim lies half a step below mid-code for either sign of of
 # ngspice log
 test trim-7.1 {measured values and times} -body {
     set values [logged trim_tran1.log]
-    lmap name {vout_mid vout_probe vout_step analysis_s elapsed_s} {value $values $name tran1}
-} -result {9.500000e-03 1.950000e-02 2.550000e-02 92.8764 93.417}
+    lmap name {vout_mid_1 vout_probe_2 vout_step_3 analysis_s elapsed_s} {value $values $name tran1}
+} -result {1.030000e-02 1.990000e-02 2.570000e-02 92.8764 93.417}
 
 test trim-7.2 {echoed comparator offset} -body {
     value [measurements comparator [read_text [file join $cases trim_comparator.log]] comparator.log] cmp_offset comparator
 } -result 0.0006
 
 test trim-7.3 {garbled value} -body {
-    value [logged trim_garbled.log] vout_probe tran1
-} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_probe}
+    value [logged trim_garbled.log] vout_probe_2 tran1
+} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_probe_2}
 
 test trim-7.4 {nan} -body {
-    value [logged trim_nan.log] vout_step tran1
-} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step}
+    value [logged trim_nan.log] vout_step_3 tran1
+} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step_3}
 
 test trim-7.5 {inf} -body {
     value [measurements tran2 "vout_trimmed        =  inf from=  3.005464e-07 to=  4.000000e-07\n" tran2.log] vout_trimmed tran2
 } -returnCodes error -errorCode TRIM -result {tran2 printed no vout_trimmed}
 
 test trim-7.6 {name with no value} -body {
-    value [logged trim_no_value.log] vout_step tran1
-} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step}
+    value [logged trim_no_value.log] vout_step_3 tran1
+} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step_3}
 
 test trim-7.7 {measurement missing} -body {
-    value [logged trim_missing.log] vout_step tran1
-} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step}
+    value [logged trim_missing.log] vout_step_1 tran1
+} -returnCodes error -errorCode TRIM -result {tran1 printed no vout_step_1}
 
 test trim-7.8 {empty log} -body {
     value [measurements tran1 "" tran1.log] vout_mid tran1
@@ -255,13 +294,13 @@ test trim-8.2 {averaging windows of the decks} -body {
     lassign [bench $known] status output message out
     set found {}
     foreach deck {tran1 tran2} {
-        foreach average [averages [file join $out $deck.sp]] {
+        foreach average [deck_averages [file join $out $deck.sp]] {
             lassign $average name from to
             lappend found $name [format %.4e $to] [format %.6f [expr {($to - $from) * 915e6}]]
         }
     }
     set found
-} -result {vout_mid 3.0000e-07 91.000000 vout_probe 6.0000e-07 91.000000 vout_step 9.0000e-07 91.000000 vout_trimmed 3.0000e-07 91.000000}
+} -result {vout_mid_1 1.2000e-07 9.000000 vout_mid_2 1.6000e-07 9.000000 vout_mid_3 2.0000e-07 9.000000 vout_probe_1 3.2000e-07 9.000000 vout_probe_2 3.6000e-07 9.000000 vout_probe_3 4.0000e-07 9.000000 vout_step_1 5.2000e-07 9.000000 vout_step_2 5.6000e-07 9.000000 vout_step_3 6.0000e-07 9.000000 vout_trimmed_1 1.2000e-07 9.000000 vout_trimmed_2 1.6000e-07 9.000000 vout_trimmed_3 2.0000e-07 9.000000}
 
 test trim-8.3 {injection follows the seed} -body {
     lassign [bench $known SIGNOFF_SEED 6] status output message
@@ -291,7 +330,7 @@ test trim-8.7 {bench with the comparator search at its bound} -body {
 test trim-8.8 {bench with a garbled measurement} -body {
     lassign [bench {tran1 trim_garbled.log}] status output message
     list $status $output $message
-} -result {1 {} {trim: tran1 printed no vout_probe}}
+} -result {1 {} {trim: tran1 printed no vout_probe_2}}
 
 test trim-8.9 {bench with ngspice failing} -body {
     lassign [bench {tran1 trim_tran1.log}] status output message

@@ -203,8 +203,7 @@ foreach t_b [lrange $window(time) 1 end] {
     set t_a $t_b
 }
 set per_period [expr {([llength $window(time)] - 1) / ($span * $f_rf)}]
-# linear interpolation scales a tone by about 1 - (pi h / T)^2 / 3 for a step h, so a step of a
-# twentieth of the RF period costs at most 0.07 dB
+# a twentieth of the RF period at most, so that the correction below stays small
 if {$per_period < $min_samples_per_period || $largest_step > $max_step_share * $rf_period} {
     fail [format "window holds too few samples per period of the RF tone (%.1f on average, largest step %.3g of a period)" \
         $per_period [expr {$largest_step / $rf_period}]]
@@ -277,10 +276,35 @@ proc largest {values} {
     return $peak
 }
 
+# the straight lines between samples scale a tone by about 1 - (omega h)^2 / 12 for a step h. The
+# same weights applied to a unit tone on the same grid give that scale exactly, and each phasor is
+# divided by it
+proc response {frequency weights} {
+    global window
+    lassign $weights w_re w_im
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set re 0.0
+    set im 0.0
+    foreach t $window(time) a $w_re b $w_im {
+        set c [expr {cos($omega * $t)}]
+        set s [expr {sin($omega * $t)}]
+        set re [expr {$re + ($a * $c - $b * $s) / 2.0}]
+        set im [expr {$im + ($a * $s + $b * $c) / 2.0}]
+    }
+    return [list $re $im]
+}
+
+proc corrected {values weights frequency} {
+    lassign [phasor $values $weights] p_re p_im
+    lassign [response $frequency $weights] g_re g_im
+    set g_squared [expr {$g_re * $g_re + $g_im * $g_im}]
+    return [list [expr {($p_re * $g_re + $p_im * $g_im) / $g_squared}] [expr {($p_im * $g_re - $p_re * $g_im) / $g_squared}]]
+}
+
 set rf_weights [weights $f_rf]
-set v_rf [phasor $window(vport) $rf_weights]
-set i_rf [phasor $window(iport) $rf_weights]
-set v_if [phasor $window(vout) [weights $f_if]]
+set v_rf [corrected $window(vport) $rf_weights $f_rf]
+set i_rf [corrected $window(iport) $rf_weights $f_rf]
+set v_if [corrected $window(vout) [weights $f_if] $f_if]
 foreach {phasor name message} [list \
     $v_rf vport "zero port voltage at the RF tone" \
     $i_rf iport "zero port current at the RF tone" \

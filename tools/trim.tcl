@@ -17,6 +17,22 @@ proc window {end period count} {
     return [list $from $end]
 }
 
+# final value of a segment from three averages a fixed spacing apart: the baseband settles with one
+# dominant pole, so the differences fall by a fixed ratio and their sum to infinity is added. A change
+# below floor between the last two counts as settled.
+proc settle {first second third floor ratio_limit} {
+    set d1 [expr {$second - $first}]
+    set d2 [expr {$third - $second}]
+    if {abs($d2) <= $floor} {
+        return $third
+    }
+    if {$d1 == 0 || $d2 / $d1 <= 0 || $d2 / $d1 >= $ratio_limit} {
+        fail [format "averages %.6g, %.6g, %.6g V do not settle as one pole" $first $second $third]
+    }
+    set ratio [expr {$d2 / $d1}]
+    return [expr {$third + $d2 * $ratio / (1 - $ratio)}]
+}
+
 proc noise_gain {vout_mid vout_probe probe} {
     set gain [expr {($vout_probe - $vout_mid) / $probe}]
     if {$gain < 1.0} {
@@ -207,7 +223,6 @@ vinj ota_inp bbp [pwl $injection]
 [wiring $inputs]
 
 .control
-set num_threads=1
 $control
 rusage all
 .endc
@@ -232,10 +247,21 @@ proc simulate {name deck} {
     return [measurements $name $text $log]
 }
 
-proc average {name end} {
-    global t_lo lo_periods
-    lassign [window $end $t_lo $lo_periods] from to
-    return "meas tran $name avg vout from=$from to=$to"
+# averages ending spacing apart, the last at end
+proc averages {name end} {
+    global t_lo lo_periods spacing
+    set cards {}
+    foreach read {1 2 3} {
+        lassign [window [expr {$end - (3 - $read) * $spacing}] $t_lo $lo_periods] from to
+        lappend cards "meas tran ${name}_$read avg vout from=$from to=$to"
+    }
+    return [join $cards "\n"]
+}
+
+proc settled {values name run} {
+    global settled_floor ratio_limit
+    lassign [lmap read {1 2 3} {value $values ${name}_$read $run}] first second third
+    return [settle $first $second $third $settled_floor $ratio_limit]
 }
 
 # bench
@@ -260,9 +286,11 @@ if {$seed ne "" && ![string is integer -strict $seed]} {
 # bench settings
 set f_lo 915e6
 set t_lo [expr {1.0 / $f_lo}]
-set segment 300e-9
-set settle 300e-9
-set lo_periods 91
+set segment 200e-9
+set lo_periods 9
+set spacing 40e-9
+set settled_floor 10e-6
+set ratio_limit 0.9
 set probe_mv 1.0
 set step_codes 8
 set mid_code 32
@@ -281,14 +309,14 @@ set probe [expr {$probe_mv * 1e-3}]
 set control "save outp outn
 tran 250p $t3 0 250p
 let vout = v(outp) - v(outn)
-[average vout_mid $t1]
-[average vout_probe $t2]
-[average vout_step $t3]"
+[averages vout_mid $t1]
+[averages vout_probe $t2]
+[averages vout_step $t3]"
 set first [simulate tran1 [bench_deck "offset, noise gain and step" 1 \
     [list 0 $mid_code $t2 [expr {$mid_code + $step_codes}]] [list 0 0 $t1 $probe $t2 0] popmix $control]]
-set vout_mid [value $first vout_mid tran1]
-set vout_probe [value $first vout_probe tran1]
-set vout_step [value $first vout_step tran1]
+set vout_mid [settled $first vout_mid tran1]
+set vout_probe [settled $first vout_probe tran1]
+set vout_step [settled $first vout_step tran1]
 set noise_gain [noise_gain $vout_mid $vout_probe $probe]
 set step_out [step_per_code $vout_mid $vout_step $step_codes]
 
@@ -336,11 +364,11 @@ if {![string is integer -strict $code]} {
 # second transient: the chosen code with the injected offset
 set injection [expr {$injected_mv * 1e-3}]
 set control "save outp outn
-tran 250p $settle 0 250p
+tran 250p $segment 0 250p
 let vout = v(outp) - v(outn)
-[average vout_trimmed $settle]"
+[averages vout_trimmed $segment]"
 set second [simulate tran2 [bench_deck "residual at code $code" 1 [list 0 $code] [list 0 $injection] popmix $control]]
-set vout_trimmed [value $second vout_trimmed tran2]
+set vout_trimmed [settled $second vout_trimmed tran2]
 
 # figures
 set predicted [predicted_code $mid_code $vout_search $step_out]
