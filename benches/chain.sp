@@ -63,8 +63,6 @@ vinj inj_probe 0 {inj_ua}
 .save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 .control
-* the a devices of the logic would lower trtol to 1 for the whole circuit; 7, as in the other benches
-set xtrtol=7
 * 50 ps steps at most: tools/tone.tcl needs a twentieth of the rf period
 tran 50p $&run_end 0 50p
 let vport = v(rfp) - v(rfn)

@@ -257,13 +257,20 @@ CI time
 
 The first clean-clone run with the model, logic and flow benches took 301 min of user CPU and 57 min of wall time on 8 cores (`.ci/run` on commit 40343ee), against 200 min and 40 min. Every row was met and every fault caught. The time went to the transistor runs that the rows ask for: trim 120 min (32 samples), chain 83 min (5 runs), rx 48 min (12 runs), the model bench 44 min (4 runs and 4 for its fault), the rest about 6 min. Four attempts were made.
 
-1. Per-run cost. The rx deck at tt and 915 MHz from that run took 141 s of CPU alone on this machine against 106 s recorded for the same deck in the previous landing, and 238 to 257 s while eight runs shared the machine. Eight copies of a 0.3 us slice of the same deck took 30 to 35 s each against 25 s alone, so the sharing costs between 1.25 and 1.8 times, more for the long runs. The CPU figure therefore depends on how many runs share the machine. Not a fix, a measurement.
+1. Per-run cost. The rx deck at tt and 915 MHz from that run took 141 s of CPU alone on this machine against 106 s recorded for the same deck in the previous landing, and 238 to 257 s while eight runs shared the machine. Eight copies of a 0.3 us slice of the same deck took 30 to 35 s each against 25 s alone, so the sharing costs between 1.25 and 1.8 times, more for the long runs. Not a fix, a measurement, and a misleading one (attempt 5): these copies ran outside signoff, where ngspice uses two OpenMP threads.
 2. Larger steps while the LO is static. chain spends its first 2.9 us with the LO static, and took 118 s of CPU there alone with the 50 ps maximum step that tools/tone.tcl needs in the tone window. With a 250 ps maximum step an rx slice with the LO running took 31.9 s against 25 s, 16% of its steps exceeded the 54 ps that the tone window needs, and a breakpoint every 50 ps in the window, to restore the fine grid there, made ngspice take 11 ps steps. Dropped.
 3. Shorter trim transients. The segments of the first trim transient went from 350 to 300 ns (4.2 time constants at ss_hot after the 100 ns window), the residual transient from 400 to 300 ns, and the comparator search from 8 to 6 trials (0.05 mV at the OTA input). Kept. This saves about a tenth of the trim bench.
 
 4. A 50 ps maximum step in rx. The rx deck at tt and 915 MHz took 137 s of CPU against 167 s with its 25 ps step (two runs side by side), which would save about 11 min over the rx and model runs of CI. The trim transients gained nothing from it (69 s against 67 s for the first transient). Not applied, because it raises the interpolation bound of tools/tone.tcl from 0.015 to 0.06 dB and CI would still be over both figures.
 
-With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, with every row met and every fault caught, and each run took less time than in the first run (rx 204 s against 255 s, trim 156 s against 236 s a sample, chain 822 s against 1005 s), partly from the shorter trim and partly from less sharing. The last run, of commit 363df3d, which differs from b11dcee only in sharing one procedure among the scripts that run the model, took 207 min of user CPU and 37 min of wall time with the same figures, so the wall time is within its 40 min while the CPU time stays 7 min over. The run-to-run spread of these two runs with the same benches (235 and 207 min) is larger than the shortfall, so the CPU figure is listed in signoff/pending with the figures of the last run.
+With the shorter trim transients the run of commit b11dcee took 235 min of user CPU and 45 min of wall time, and the run of commit 363df3d, with the same benches, 207 min and 37 min, every row met and every fault caught in both.
+
+5. One thread a run. ngspice as installed here runs two OpenMP threads unless told otherwise, and a trim transient run alone took 105 s of CPU with two threads against 82 s with one. Every deck was given ``set num_threads=1``, but the clean-clone run of that commit (83efa20) took 214 min of CPU and 41 min of wall time, no better: signoff runs ngspice with its own start-up file, which already sets one thread, so attempt 1 had measured a cost that CI never paid. The lines were removed again. Run directly with one thread, eight copies of the residual transient of one trim sample took 20 to 28 s each against 25 s alone, so sharing the machine costs little; the machine's own speed does vary, and the same deck took 25 s alone and, half an hour later, 32 s. KLU, which the trim decks lacked, was kept from this commit (69 s against 82 s for the first transient, side by side).
+6. Trim segments settled by extrapolation (Trim segments read before the baseband settled). Each sample simulates 800 ns with the LO running in place of 1.2 us, and the residual is read closer to its settled value.
+7. A 50 ps maximum step in rx, now that the tone extractor corrects its interpolation (Tone extractor accepted coarse transient grids). Side by side at tt and 915 MHz the run took 155 s of CPU against 215 s, but S11 moved from -22.17 to -21.31 dB and the gain by -0.07 dB after the correction, so the solution itself changes at that step. Not applied; rx keeps its 25 ps step.
+8. chain at the usual truncation tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit whenever a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). A 0.4 us slice of rx took 34,204 time points with one XSPICE device added, a bridge or a pair of digital inverters alike, against 14,076 without. chain, the only bench with XSPICE devices, now sets xtrtol to 7, the tolerance of every other bench. At tt its two runs took 625 s of CPU each against 860 s, with the same codes and calibration time, the offset after calibration within 0.02 mV and the gain 0.06 dB lower (27.63 dB; rx gives 27.70 dB with its 25 ps step). chain's S11, which no row reads, moved from -22.15 to -21.34 dB, as in attempt 7. chain's rows judge the gain against 20 dB.
+
+@CIRESULT@
 
 Drawn core and extraction
 -------------------------
