@@ -112,7 +112,7 @@ Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high pass
 Key parameters
 --------------
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 363df3d. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+Every figure comes from the whole `.ci/run` on a clean clone of commit e5d43a3. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,9 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 363df3d. 
      - Conditions
      - Source
    * - Conversion gain, port voltage to differential output, 1 MHz IF
-     - 25.75
-     - 27.71
-     - 30.42
+     - 25.74
+     - 27.70
+     - 30.41
      - dB
      - 902, 915 and 928 MHz, four corners
      - extracted core
@@ -181,23 +181,23 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 363df3d. 
      - 1 us supply and bias ramp
      - extracted core
    * - Offset before trim at the OTA input, zero trim current
-     - 0.003
+     - 0.004
      - 0.139
-     - 0.435
+     - 0.434
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Residual offset after trim at the OTA input
-     - 0.006
-     - 0.210
-     - 0.624
+     - 0.015
+     - 0.207
+     - 0.517
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Conversion gain after calibration from a supply ramp
-     - 25.75
-     - 27.69
-     - 30.53
+     - 25.73
+     - 27.67
+     - 30.51
      - dB
      - 915 MHz, whole receiver with popmix_cal
      - extracted core
@@ -216,9 +216,9 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 363df3d. 
      - 20 MHz clock
      - logic in Icarus
    * - Model gain less transistor gain, magnitude
-     - 0.033
-     - 0.033
-     - 0.118
+     - 0.020
+     - 0.020
+     - 0.131
      - dB
      - 915 MHz, 1 MHz IF
      - model against extracted core

@@ -200,5 +200,5 @@ The real-number model, the logic benches and the stock flow were built against t
    * - 29
      - ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds an XSPICE device. One such device added to a 0.4 us slice of rx raised its time points from 14,076 to 34,204, and chain, the only bench with the logic in it, ran to a tighter truncation tolerance than the benches its figures are compared with.
      - low
-     - chain sets xtrtol to 7, the value of every other bench.
-     - function_typical, function and the calibration rows of chain.
+     - None. At trtol 7 the co-simulation of popmix_cal stopped on a step that ngspice took back (time reversal in Icarus) at ss_cold and ss_hot, so chain keeps the tolerance that ngspice sets.
+     - function_typical, function and the calibration rows of chain, and chain's time per run in the README.

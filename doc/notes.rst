@@ -195,7 +195,7 @@ The first trim runs took 122 s for the 1.2 us transient, 81 s for the comparator
 Trim segments read before the baseband settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each trim segment was read as one 91-period average (100 ns) ending 300 ns after its change. Longer runs of the decks of ss_hot sample 6 (800 ns for the residual, 1.5 us for the step) showed that the baseband was still moving with one time constant of about 73 ns: the residual transient, which starts from the operating point with the LO static, read -11.62 mV at the output against -8.77 mV settled, so the residual row carried 0.15 mV of settling error at the OTA input (0.62 mV printed against 0.47 mV). Each segment is now 200 ns long and is read as three 9-period averages 40 ns apart, the last at its end; the final value adds the sum of the remaining differences, which fall by a fixed ratio for one pole (tools/trim.tcl, settle). On the same decks this left -0.23 mV of error at the output for the residual (0.012 mV at the input) and under 0.01 mV for the other segments. A change of under 10 uV between the last two averages counts as settled, and averages that grow, turn back or fall by a ratio above 0.9 stop the run. With all four segments at 200 ns in place of 300 ns, the trim bench simulates 800 ns with the LO running in place of 1.2 us, and over the 32 samples the model's predicted output at the chosen code now agrees with the transistors within 0.027 mV at the input, against 0.12 mV before.
+Each trim segment was read as one 91-period average (100 ns) ending 300 ns after its change. Longer runs of the decks of ss_hot sample 6 (800 ns for the residual, 1.5 us for the step) showed that the baseband was still moving with one time constant of about 73 ns: the residual transient, which starts from the operating point with the LO static, read -11.62 mV at the output against -8.77 mV settled, so the residual row carried 0.15 mV of settling error at the OTA input (0.62 mV printed against 0.47 mV). Each segment is now 200 ns long and is read as three 9-period averages 40 ns apart, the last at its end; the final value adds the sum of the remaining differences, which fall by a fixed ratio for one pole (tools/trim.tcl, settle). On the same decks this left -0.23 mV of error at the output for the residual (0.012 mV at the input) and under 0.01 mV for the other segments. A change of under 10 uV between the last two averages counts as settled, and averages that grow, turn back or fall by a ratio above 0.9 stop the run. With all four segments at 200 ns in place of 300 ns, the trim bench simulates 800 ns with the LO running in place of 1.2 us, and over the 32 samples the model's predicted output at the chosen code agrees with the transistors within 0.027 mV at the input (``signoff sim`` of the trim bench at each corner), against 0.12 mV in the clean-clone run of commit 83efa20, which read the segments the old way.
 
 Mismatch draws follow the instance order
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,7 +207,7 @@ Tone extractor accepted coarse transient grids
 
 The first tone extractor accepted any grid with ten samples per RF period on average and no step above a quarter period. Linear interpolation scales a tone by about 1 - (pi h / T)^2 / 3 for a step h, which is 2 dB at a quarter period, so a coarse run could have passed with a wrong gain. The largest step is now a twentieth of the RF period (0.07 dB at most), which the receiver benches meet with their 25 ps maximum step.
 
-That scale still cost up to 0.06 dB of gain at the 50 ps step of chain. The extractor now applies its own weights to a unit tone on the same grid and divides each phasor by the result, which removes the scale for the tone itself; S11, a ratio of two phasors at one frequency, is unchanged. On a test grid of steps from 30 to 54 ps the gain error went from 0.047 dB to 0.0004 dB (tests/tone.test, tone-1.10), so rx now runs with a 50 ps maximum step as well.
+That scale still cost up to 0.06 dB of gain at the 50 ps step of chain. The extractor now applies its own weights to a unit tone on the same grid and divides each phasor by the result, which removes the scale for the tone itself; S11, a ratio of two phasors at one frequency, is unchanged. On a test grid of steps from 30 to 54 ps the gain error went from 0.047 dB to 0.0004 dB (tests/tone.test, tone-1.10). rx keeps its 25 ps step all the same, because at 50 ps the simulated waveform itself changes (CI time, attempt 7); at 25 ps the correction moves the gain by about -0.013 dB.
 
 Tail probe lost to extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -268,9 +268,9 @@ With the shorter trim transients the run of commit b11dcee took 235 min of user 
 5. One thread a run. ngspice as installed here runs two OpenMP threads unless told otherwise, and a trim transient run alone took 105 s of CPU with two threads against 82 s with one. Every deck was given ``set num_threads=1``, but the clean-clone run of that commit (83efa20) took 214 min of CPU and 41 min of wall time, no better: signoff runs ngspice with its own start-up file, which already sets one thread, so attempt 1 had measured a cost that CI never paid. The lines were removed again. Run directly with one thread, eight copies of the residual transient of one trim sample took 20 to 28 s each against 25 s alone, so sharing the machine costs little; the machine's own speed does vary, and the same deck took 25 s alone and, half an hour later, 32 s. KLU, which the trim decks lacked, was kept from this commit (69 s against 82 s for the first transient, side by side).
 6. Trim segments settled by extrapolation (Trim segments read before the baseband settled). Each sample simulates 800 ns with the LO running in place of 1.2 us, and the residual is read closer to its settled value.
 7. A 50 ps maximum step in rx, now that the tone extractor corrects its interpolation (Tone extractor accepted coarse transient grids). Side by side at tt and 915 MHz the run took 155 s of CPU against 215 s, but S11 moved from -22.17 to -21.31 dB and the gain by -0.07 dB after the correction, so the solution itself changes at that step. Not applied; rx keeps its 25 ps step.
-8. chain at the usual truncation tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit whenever a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). A 0.4 us slice of rx took 34,204 time points with one XSPICE device added, a bridge or a pair of digital inverters alike, against 14,076 without. chain, the only bench with XSPICE devices, now sets xtrtol to 7, the tolerance of every other bench. At tt its two runs took 625 s of CPU each against 860 s, with the same codes and calibration time, the offset after calibration within 0.02 mV and the gain 0.06 dB lower (27.63 dB; rx gives 27.70 dB with its 25 ps step). chain's S11, which no row reads, moved from -22.15 to -21.34 dB, as in attempt 7. chain's rows judge the gain against 20 dB.
+8. chain at the usual truncation tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit whenever a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). A 0.4 us slice of rx took 34,204 time points with one XSPICE device added, a bridge or a pair of digital inverters alike, against 14,076 without. With ``set xtrtol=7``, the tolerance of every other bench, chain's two runs at tt took 625 s of CPU each against 860 s, with the same codes and calibration time, the offset after calibration within 0.02 mV and the gain 0.06 dB lower. The clean-clone run of that commit (25e2d41) then failed: at ss_cold and ss_hot ngspice stopped with "time reversal (3.425061e-06->3.425058131e-06) in Icarus Shim VPI". At the looser tolerance ngspice takes back steps that the co-simulation of popmix_cal has already passed, and Icarus can't go back in time. Reverted; chain keeps the tolerance that ngspice sets for it. That run took 177 min of user CPU and 36 min of wall time, with two of the five chain runs stopped early.
 
-@CIRESULT@
+The clean-clone run of commit e5d43a3, with the trim segments settled by extrapolation, the tone extractor's correction and chain at the tolerance that ngspice sets for it, passed with every row met and every fault caught, but took 249 min of user CPU and 62 min of wall time. The machine was slow in that hour: rx took 318 s a run against 215 s in the run of 25e2d41 an hour earlier and 181 s in the run of 83efa20, chain 1,343 s against 788 s, and trim 163 s a sample against 93 s and 131 s. The CPU figure follows the machine's speed as much as the benches, and the CI time stays in signoff/pending with the figures of this run.
 
 Drawn core and extraction
 -------------------------

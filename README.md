@@ -16,11 +16,11 @@ popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 oh
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 363df3d (37 minutes of wall time, 207 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit e5d43a3 (62 minutes of wall time, 249 minutes of user CPU on 8 cores). In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| conversion gain, port to differential output at 1 MHz IF | at least 20 dB | 25.75 dB (30.42 best) | ss_hot, 928 MHz | met, extracted core |
+| conversion gain, port to differential output at 1 MHz IF | at least 20 dB | 25.74 dB (30.41 best) | ss_hot, 928 MHz | met, extracted core |
 | S11 at the RF tone, LO running | at most -8 dB | -12.50 dB (-22.27 best) | ss_hot, 928 MHz | met, extracted core |
 | power with the LO running | at most 12 mW | 10.52 mW | tt, 928 MHz | met, extracted core |
 | baseband -3 dB bandwidth | at least 2 MHz | 2.245 MHz | ss_hot | met, extracted core |
@@ -29,13 +29,13 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit 363
 | DSB noise figure, an estimate | at most 9 dB | 8.36 dB | ss_hot | met, extracted core |
 | DSB noise figure at tt, an estimate (stretch) | at most 6 dB | 7.07 dB | tt | missed, gates nothing |
 | start-up settling, trim DAC included | at most 2000 ns | 738 ns | ss_cold | met, extracted core |
-| residual offset after trim, at the OTA input | at most 2 mV | 0.62 mV | ss_hot, sample 6 | met, 8 samples a corner |
-| offset before trim, at the OTA input, zero trim current | printed | 0.003 to 0.435 mV | 32 samples | printed |
-| whole receiver from a supply ramp, calibrates, then converts (function_typical) | at least 20 dB | 27.69 dB | tt | met, extracted core |
-| the same at every corner (function) | at least 20 dB | 25.75 dB | ss_hot | met, extracted core |
+| residual offset after trim, at the OTA input | at most 2 mV | 0.52 mV | tt, sample 6 | met, 8 samples a corner |
+| offset before trim, at the OTA input, zero trim current | printed | 0.004 to 0.434 mV | 32 samples | printed |
+| whole receiver from a supply ramp, calibrates, then converts (function_typical) | at least 20 dB | 27.67 dB | tt | met, extracted core |
+| the same at every corner (function) | at least 20 dB | 25.73 dB | ss_hot | met, extracted core |
 | calibration time on the model (calibration_time_model) | at most 5 us | 1.925 us | every corner | met, model |
 | calibration time on the logic bench (calibration_time_logic) | at most 5 us | 1.950 us | | met, logic |
-| model gain less transistor gain (model_agreement) | at most 0.5 dB | 0.118 dB | ff_cold | met, model against extracted core |
+| model gain less transistor gain (model_agreement) | at most 0.5 dB | 0.131 dB | ff_cold | met, model against extracted core |
 | in-band IIP3 on the model (stretch) | at least 0 dBm | 1.87 dBm | ss_hot (best 3.63) | met, model |
 | self-checking logic bench failures (logic_bench) | 0 | 0 | | met, logic |
 | outputs unknown after reset (logic_reset) | 0 | 0 | | met, Icarus |
@@ -52,7 +52,7 @@ Rows of the project's own, from the same run:
 | settling after a supply that stalls at 1.1 V for 20 us (OTA alone) | at most 2000 ns | 0 ns | every corner |
 | settling from inputs and outputs held at vdd (OTA alone) | at most 2000 ns | 511 ns | ss_hot |
 | calibrated code against 40 uA injected at the OTA inputs | within 1.5 codes | 0.99 codes | ff_cold |
-| the same with the other sign, and its conversion gain | within 1.5 codes, at least 20 dB | 0.07 codes, 27.69 dB | tt |
+| the same with the other sign, and its conversion gain | within 1.5 codes, at least 20 dB | 0.07 codes, 27.67 dB | tt |
 | comparator decisions of the wrong sign, whole receiver | none | 0 | every corner |
 | residual offset after the search on the model, worst of 13 offsets from -6 to 6 mV (model_trim_sweep) | at most 2 mV | 0.341 mV | ss_hot |
 
@@ -104,25 +104,25 @@ The project is judged by `signoff`, a sign-off command installed on the machine,
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ except trim, model, logic and flow, which are command benches in tools/. The time per run is the mean wall time of its runs in the CI run named above, with one thread a run and up to eight runs sharing the machine, which makes each run 1.25 to 1.8 times slower than alone (design notes, CI time). The benches that take seconds (baseband, loop, noise and the characterisation decks) keep the times measured for the previous landing.
+Every bench is a plain ngspice deck in benches/ except trim, model, logic and flow, which are command benches in tools/. The time per run is the mean wall time of its runs in the CI run named above, with one thread a run (signoff's start-up file for ngspice sets it) and up to eight runs sharing the machine. The benches that take seconds (baseband, loop, noise and the characterisation decks) keep the times measured for an earlier landing.
 
 | Bench | Prints | Runs in CI | Time per run |
 |---|---|---|---|
-| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 181 s |
-| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 647 s |
-| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 147 s a sample |
-| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 227 s |
-| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 15 s |
-| flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 148 s |
+| rx | gain_db, s11_db, power_mw (tone extracted by tools/tone.tcl over 0.5 to 1.5 us) | 12 | 318 s |
+| chain | from a supply ramp: gain_db (only after a finished, unsaturated calibration that leaves the output within 40 mV), cal_us, code, code_error_lsb, step_ua | 5 | 1343 s |
+| trim | residual_mv, before_mv, injected_mv, code, code_error_lsb, noise_gain, step_mv, cmp_offset_mv, model_error_mv (two transients and a comparator search on transistors, each 200 ns segment settled by extrapolation from three averages, the search by popmix_cal on the model set to the measured offset, gain and step) | 32 | 163 s a sample |
+| model | gain_error_db, cal_time_us, iip3_dbm, residual_worst_mv and the model's parameters with the deck behind each (block decks, one rx run for the transistor gain, the model in Icarus) | 4, and 4 for a fault | 368 s |
+| logic | failures, unknown_outputs, cal_time_us (popmix_logic_tb around the model, popmix_cal_reset_tb) | 1, and 1 for a fault | 39 s |
+| flow | route_violations, setup_slack_ns, hold_slack_ns (stock flow to 6_final.odb, then OpenSTA at slow and fast) | 1 | 225 s |
 | baseband | bw_mhz | 4 | 1 s |
 | loop, loop_static | dm_pm_deg, cm_pm_deg, the smaller margin of the first and last crossing | 4 each | 2 s |
 | noise | nf_dsb_db (an estimate) | 4 | 1 s |
-| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 7 s, 25 s, 7 s |
-| polarity | polarity_errors | 4, and 4 for a fault | 15 s |
+| startup, startup_slow, startup_high | settle_ns | 4 each, and 4 for a fault | 12 s, 40 s, 11 s |
+| polarity | polarity_errors | 4, and 4 for a fault | 26 s |
 | quad_ron, lo_final, ota_loop | rsw_ohm; cross_v and edge_ps; cm_pm_deg and dm_pm_deg (the drawn blocks' configurations) | 4 each | seconds |
 | lo, comparator, dac | characterisation figures of the LO path, comparator and DAC (dac also each bit's current) | lo none, run by `signoff sim`; comparator and dac inside every model run | 5 s, 23 s, 5 s (schematic, measured before the core was drawn) |
 | rx_capacitive | s11_db of the LO path and quad into C_BB alone, for doc/error_budget.rst | none, run by `make budget` | 30 s (schematic, measured before the core was drawn) |
 
-The whole `.ci/run` on a clean clone took 37 minutes of wall time on 8 cores and 207 minutes of user CPU. That is within the 40 minutes of wall time asked for, but over the 200 minutes of CPU that would let a 2-core machine finish within the 120-minute limit. The transistor runs that the rows need take nearly all of it (trim 78 min, chain 54 min, rx 36 min, model 30 min with its fault), and the design notes (CI time) record what was measured and tried. The shortfall stands in signoff/pending.
+The whole `.ci/run` on a clean clone took 62 minutes of wall time on 8 cores and 249 minutes of user CPU, over both the 40 minutes of wall time and the 200 minutes of CPU asked for. The machine ran slow in that hour: rx took 318 s a run against 215 s in the run of commit 25e2d41 an hour earlier, which took 177 minutes of CPU with two of its five chain runs stopped early (design notes, CI time). The shortfall stands in signoff/pending. The transistor runs that the rows need take nearly all of it (trim 87 min, chain 112 min, rx 64 min, model 49 min with its fault), and the design notes (CI time) record what was measured and tried. The same decks have taken up to 1.7 times as long a run from one hour to the next on this machine.
 
-The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread, when the core was first drawn. The same deck at 915 MHz took 141 s alone on the machine of the CI run named above.
+The three drawn cells are simulated from the project's own extraction because signoff's extraction has one device per finger: 1,440 devices for the OTA alone. 200 ns of the rx deck at tt took 245 s of CPU with the three cells written out that way, 13.4 s with the merged extraction (an earlier one, before the OTA's resistor segments and MIM units were merged as well) and 10.8 s on the schematic. An earlier trial with the three cells one device per finger and no wiring capacitance did not finish an rx run within signoff's 30 minutes (1,775 s of CPU). A whole rx run at tt and 928 MHz took 102 s of CPU on the schematic and 106 s on the merged extraction, each run alone with one thread, when the core was first drawn.
