@@ -277,34 +277,34 @@ proc largest {values} {
 }
 
 # the straight lines between samples scale a tone by about 1 - (omega h)^2 / 12 for a step h. The
-# same weights applied to a unit tone on the same grid give that scale exactly, and each phasor is
-# divided by it
-proc response {frequency weights} {
+# weights applied to a unit tone on the same grid give that scale exactly, and the weights are divided
+# by it once, so that every phasor taken with them is corrected
+proc normalised {frequency weights} {
     global window
     lassign $weights w_re w_im
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set re 0.0
-    set im 0.0
+    set g_re 0.0
+    set g_im 0.0
     foreach t $window(time) a $w_re b $w_im {
         set c [expr {cos($omega * $t)}]
         set s [expr {sin($omega * $t)}]
-        set re [expr {$re + ($a * $c - $b * $s) / 2.0}]
-        set im [expr {$im + ($a * $s + $b * $c) / 2.0}]
+        set g_re [expr {$g_re + ($a * $c - $b * $s) / 2.0}]
+        set g_im [expr {$g_im + ($a * $s + $b * $c) / 2.0}]
     }
-    return [list $re $im]
-}
-
-proc corrected {values weights frequency} {
-    lassign [phasor $values $weights] p_re p_im
-    lassign [response $frequency $weights] g_re g_im
     set g_squared [expr {$g_re * $g_re + $g_im * $g_im}]
-    return [list [expr {($p_re * $g_re + $p_im * $g_im) / $g_squared}] [expr {($p_im * $g_re - $p_re * $g_im) / $g_squared}]]
+    set n_re {}
+    set n_im {}
+    foreach a $w_re b $w_im {
+        lappend n_re [expr {($a * $g_re + $b * $g_im) / $g_squared}]
+        lappend n_im [expr {($b * $g_re - $a * $g_im) / $g_squared}]
+    }
+    return [list $n_re $n_im]
 }
 
-set rf_weights [weights $f_rf]
-set v_rf [corrected $window(vport) $rf_weights $f_rf]
-set i_rf [corrected $window(iport) $rf_weights $f_rf]
-set v_if [corrected $window(vout) [weights $f_if] $f_if]
+set rf_weights [normalised $f_rf [weights $f_rf]]
+set v_rf [phasor $window(vport) $rf_weights]
+set i_rf [phasor $window(iport) $rf_weights]
+set v_if [phasor $window(vout) [normalised $f_if [weights $f_if]]]
 foreach {phasor name message} [list \
     $v_rf vport "zero port voltage at the RF tone" \
     $i_rf iport "zero port current at the RF tone" \
