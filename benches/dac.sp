@@ -18,12 +18,13 @@ vt2 trim2 0 pulse(0 {vdd} {4*t_code} {t_edge} {t_edge} {4*t_code-t_edge} {8*t_co
 vt3 trim3 0 pulse(0 {vdd} {8*t_code} {t_edge} {t_edge} {8*t_code-t_edge} {16*t_code})
 vt4 trim4 0 pulse(0 {vdd} {16*t_code} {t_edge} {t_edge} {16*t_code-t_edge} {32*t_code})
 vt5 trim5 0 pulse(0 {vdd} {32*t_code} {t_edge} {t_edge} {32*t_code-t_edge} {64*t_code})
+vrefresh refresh 0 0
 
 * ota inputs held at the common mode
 vbbp bbp 0 0.5
 vbbn bbn 0 0.5
 
-xdac trim0 trim1 trim2 trim3 trim4 trim5 bbp bbn itrim vdd 0 popmix_trim_dac
+xdac trim0 trim1 trim2 trim3 trim4 trim5 refresh bbp bbn itrim vdd 0 popmix_trim_dac
 xwire bbp bbn 0 popmix_trim_dac_wires
 
 .include cells/popmix.spice

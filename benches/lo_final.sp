@@ -80,5 +80,6 @@ if failed = 0
   echo "cross_v = $&cross"
   echo "edge_ps = $&edge"
 end
+rusage all
 .endc
 .end

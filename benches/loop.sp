@@ -24,9 +24,10 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk cmp_clk 0 0
 
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 
 * injection points of the loop-gain measurement
 iinp 0 x1.bbp dc 0 ac 0

@@ -73,4 +73,5 @@ if cm_fc1 > 0 and cm_fc2 > 0
   end
   print cm_pm_deg
 end
+rusage all
 .endc

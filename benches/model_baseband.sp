@@ -18,6 +18,7 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk cmp_clk 0 0
 
 * 50 ohm differential source coupled down to 10 khz
@@ -27,7 +28,7 @@ rsp sp ap 25
 rsn sn an 25
 csp ap rfp 318n
 csn an rfn 318n
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 
 * baseband cell alone: inputs driven in antiphase, outputs held
 vbbp bb3p 0 dc 0.5 ac 1

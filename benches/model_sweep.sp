@@ -16,6 +16,7 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk cmp_clk 0 0
 
 * 50 ohm differential source, dc coupled at the baseband common mode, swept about zero
@@ -25,7 +26,7 @@ esweep sn cm sp cm -1
 rsp sp rfp 25
 rsn sn rfn 25
 
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 
 .control
 dc vsweep -15m 15m 1.5m

@@ -29,9 +29,10 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk cmp_clk 0 0
 
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 
 .control
 op
@@ -62,5 +63,6 @@ if abs(source_ratio - 1) lt 0.01
 else
   echo "source resistor noise is not at 290 K"
 end
+rusage all
 .endc
 .end

@@ -27,10 +27,11 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk clk_a 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 rclk clk_a cmp_clk 200
 
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 iinj x1.bbn x1.bbp pwl(0 {inj} 300n {inj} 301n {-inj})
 
 .save v(outp) v(outn) v(cmp)
@@ -54,5 +55,6 @@ else
   echo "the injection left $&swing_mv mV at the output, too little to judge the comparator"
 end
 echo "swing_mv = $&swing_mv"
+rusage all
 .endc
 .end

@@ -31,5 +31,6 @@ let rmin = min(min(r1, r2), min(r3, r4))
 if rmin > 1 and rsw < 1e3
   echo "rsw_ohm = $&rsw"
 end
+rusage all
 .endc
 .end

@@ -64,4 +64,5 @@ let end_supply_ua = supply_error[last] * 1e6
 let end_source_ua = source_error[last] * 1e6
 let end_sink_ua = sink_error[last] * 1e6
 echo "end of run: common-mode error $&end_cm_mv mV, difference $&end_dm_mv mV, supply $&end_supply_ua uA, dac source $&end_source_ua uA, sink $&end_sink_ua uA"
+rusage all
 .endc

@@ -24,12 +24,13 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vrefresh trim_refresh 0 0
 vclk cmp_clk 0 0
 
 * the operating point holds the ota inputs and outputs at vdd, and the transient releases them at time 0
 .ic v(outp)={vdd} v(outn)={vdd} v(x1.bbp)={vdd} v(x1.bbn)={vdd}
 
-x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd 0 popmix
+x1 rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd 0 popmix
 
 * the trim dac's power-on bypass does not run again here, and its filters take several us to
 * recover, so only the ota is judged

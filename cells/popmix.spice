@@ -15,7 +15,7 @@ cbbn bbn vss 15f
 ccmp cmp vss 10f
 .ends popmix_comparator_wires
 
-.subckt popmix rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp ibias vdd vss
+.subckt popmix rfp rfn lo_in_p lo_in_n outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh cmp_clk cmp ibias vdd vss
 
 * lo path
 xlochain lo_in_p lo_in_n php phn vdd vss popmix_lo_chain
@@ -25,7 +25,7 @@ xquad rfp rfn lop lon bbp bbn vss popmix_switch_quad
 * baseband
 xbb bbp bbn outp outn vss popmix_baseband
 xota bbp bbn outp outn vcm iota vdd vss popmix_ota
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 bbp bbn itrim vdd vss popmix_trim_dac
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim_refresh bbp bbn itrim vdd vss popmix_trim_dac
 xcmp outp outn cmp_clk cmp vdd vss popmix_comparator
 xbias ibias vcm iota itrim vdd vss popmix_bias
 

@@ -1,5 +1,5 @@
 * popmix_trim_dac
-.subckt popmix_trim_dac trim0 trim1 trim2 trim3 trim4 trim5 bbp bbn itrim vdd vss
+.subckt popmix_trim_dac trim0 trim1 trim2 trim3 trim4 trim5 refresh bbp bbn itrim vdd vss
 
 * references, 16 units of 1.6 u a on each side
 * unit p w 2 u l 6 u: vov near 0.4 V and a large gate for low noise current
@@ -17,18 +17,24 @@ xr2 nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=216 m=1 mult=1
 xm4 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 m=3 mult=3
 xm5 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 m=3 mult=3
 
-* filter bypass at power-up
+* filter bypass at power-up and at each calibration start
 * the filters settle with a 2 us time constant, so calibration could not start until about 10 us
 * after the supply. a power-on delay closes a switch across each filter resistor until por passes
-* the first inverter's threshold, about 0.9 us after the supply and bias are up, and the filters
-* then start from settled gates. por is discharged only through the drain junction of xm54, so
-* the delay does not run again after a brown-out.
+* the first gate's threshold, about 0.9 us after the supply and bias are up, and the filters then
+* start from settled gates. por is discharged only through the drain junction of xm54, so a supply
+* dip does not run the delay again: refresh, which the calibration logic raises for the first
+* clocks of every search, closes the same switches.
 * a quarter unit charges por from the bias, so the delay holds over the corners
 xm54 por itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1 mult=1
 xm55 vss por vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 m=1 mult=1
-* l 1 u: little crowbar current while por passes slowly through the threshold
-xm56 pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+* pon = not por, or refresh
+* l 1 u on the por inputs: little crowbar current while por passes slowly through the threshold
+xm64 refresh_n refresh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm65 refresh_n refresh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1 mult=1
+xm56 pon por stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm66 stack refresh_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1 mult=1
 xm57 pon por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
+xm67 pon refresh_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1 mult=1
 xm58 pon_n pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1 mult=1
 xm59 pon_n pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1 mult=1
 * transmission gates, because both gates sit near mid-supply where neither device alone conducts at ss_cold

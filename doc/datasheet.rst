@@ -16,8 +16,9 @@ Block diagram
                                                                           |
                             trim_dac (push-pull current) -----------------+--> ota (+CMFB) --> outp, outn
                                  ^                                        |      Rf || Cf        |
-                                 | trim[5:0]                              +-------/\/\-----------+
+                                 | trim[5:0], trim_refresh                +-------/\/\-----------+
    clk 20 MHz --> popmix_cal (SAR) <-- cmp <-- comparator <-----------------------------------+
+                                 |  cmp_clk (strobe, during a search) ----^
                                  | cal_done, cal_sat   bias: 50 uA from outside, vcm = 5/18 vdd
 
 Ports
@@ -43,9 +44,12 @@ popmix (analog, cells/popmix.spice):
    * - trim0 to trim5
      - in
      - trim code, from popmix_cal
+   * - trim_refresh
+     - in
+     - high closes the bypass of the trim DAC's gate filters, from popmix_cal for the first 16 clocks of every search
    * - cmp_clk
      - in
-     - comparator strobe, the 20 MHz clock of popmix_cal
+     - comparator strobe, from popmix_cal, running only during a search
    * - cmp
      - out
      - comparator decision, high when outp is above outn, valid from a few ns after each rising edge of cmp_clk
@@ -66,7 +70,7 @@ popmix_cal (logic, rtl/popmix_cal.sv):
      - Description
    * - clk
      - in
-     - 20 MHz clock, also cmp_clk of popmix
+     - 20 MHz clock
    * - rst_n
      - in
      - reset, asserted asynchronously, released synchronously
@@ -85,6 +89,12 @@ popmix_cal (logic, rtl/popmix_cal.sv):
    * - cal_sat
      - out
      - raised with cal_done when every decision went the same way, so the offset may lie beyond the trim range
+   * - cmp_clk
+     - out
+     - comparator strobe: clk gated by an enable registered on the falling edge of clk, running from the start of a search through its last decision and low otherwise
+   * - trim_refresh
+     - out
+     - high for the first 16 clocks of a search with the trim at mid-code, low otherwise
 
 Operating conditions
 --------------------
@@ -244,16 +254,16 @@ Calibration sequence
 
 1. Apply vdd and the 50 uA bias. The trim DAC's gate filters are bypassed by a power-on delay for the first 0.8 to 1.1 us, and the receiver settles within the start-up time above, trim DAC included.
 2. Release rst_n. trim is 32, cal_done and cal_sat are low.
-3. Start the LO and raise cal_en at least 2 us after the supply ramp. cal_en is synchronised in two clocks. The search then tries each bit from the MSB, holds it for six clocks so that the baseband settles to a tenth of a step at ss_hot, and keeps or clears it from the comparator's decision. cal_done rises 39 clocks (1.95 us at 20 MHz) after the edge that took cal_en high.
+3. Start the LO and raise cal_en at least 2 us after the supply ramp. cal_en is synchronised in two clocks. trim_refresh is then high for 16 clocks with the trim at mid-code, which settles the trim DAC's gate filters even after a supply dip. The search then tries each bit from the MSB, holds it for eight clocks and keeps or clears it from the comparator's decision. Each decision is strobed 350 ns after its trial code is set. On the real-number model a 16-code step is then within 0.024 LSB of its final value with the tt parameters and 0.082 LSB with the ss_hot ones. cmp_clk runs from the start of the search through its last decision and stays low otherwise. cal_done rises 67 clocks (3.35 us at 20 MHz) after the edge that took cal_en high.
 4. Read cal_sat with cal_done. A high cal_sat means that the offset may lie beyond the trim range.
 5. Keep cal_en high to hold the code. A falling cal_en aborts a search and holds the code reached so far. A new rising edge starts a new search from code 32. If cal_en is already high when rst_n is released, a search starts without a new edge.
 
-The trim DAC's filters recover in about 10 us after a brown-out, because the power-on delay does not run again, so a search after a brown-out should start 10 us after the supply has returned.
+A supply dip does not run the power-on delay again, and the trim DAC's filters would take about 10 us to recover from it. The refresh at the start of every search settles them, so a search may start 2 us after the supply has returned, as after power-up.
 
 Application circuit
 -------------------
 
-The RF port is AC coupled to the antenna or balun. The characterisation uses 100 pF in series with each side of a 50 ohm differential source, which passes the RF band with 1.7 ohm of reactance a side. The LO comes from a differential CMOS clock with 50 ps edges through 50 ohm. The bias is a 50 uA current into ibias. The outputs are loaded in the characterisation only by the on-chip comparator, and cmp_clk is the clock of popmix_cal. The trim code goes directly from popmix_cal to trim0 to trim5.
+The RF port is AC coupled to the antenna or balun. The characterisation uses 100 pF in series with each side of a 50 ohm differential source, which passes the RF band with 1.7 ohm of reactance a side. The LO comes from a differential CMOS clock with 50 ps edges through 50 ohm. The bias is a 50 uA current into ibias. The outputs are loaded in the characterisation only by the on-chip comparator. The trim code, trim_refresh and cmp_clk go directly from popmix_cal to popmix.
 
 Plots
 -----
@@ -284,4 +294,3 @@ What is not signed off
 - popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations and non-negative slack at slow and fast with a 5% derate. DRC and LVS of its GDS are not judged, because the flow's own LVS step fails as installed.
 - The outputs were not characterised with any load beyond the comparator.
 - The crossed corners (ss and ff at the opposite supply, temperature and passive corners) were run outside the continuous integration and are recorded in the design notes.
-- Calibration after a brown-out needs about 10 us for the DAC's filters to recover.

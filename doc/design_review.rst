@@ -202,3 +202,53 @@ The real-number model, the logic benches and the stock flow were built against t
      - low
      - None. At trtol 7 the co-simulation of popmix_cal stopped on a step that ngspice took back (time reversal in Icarus) at ss_cold and ss_hot, so chain keeps the tolerance that ngspice sets.
      - function_typical, function and the calibration rows of chain, and chain's time per run in the README.
+
+Cases from the review of the built receiver
+-------------------------------------------
+
+The receiver as built, with every row met on the extracted core, was read again with a clean-clone run and a count of where the CI time goes. These cases came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - `.ci/run` failed on a machine without gnuplot, because the datasheet plot tests call it and the script did not install it.
+     - high
+     - `.ci/run` installs gnuplot-nox with the other Debian packages and checks that every tool the tests call is on the path.
+     - `.ci/run` on a clean clone on a machine where gnuplot was absent.
+   * - 31
+     - The trim DAC's filter bypass ran once after power-up. A supply dip to 1.0 V for 2 us left the source and sink totals 40 to 65 uA low when a search could start 2 us after the return, and such a search lands about 10 codes off. startup_slow judged the OTA alone.
+     - high
+     - popmix_cal raises trim_refresh for the first 16 clocks of every search, which closes the bypass switches. 8 clocks left 2.8 uA at tt.
+     - brownout_dac at four corners (brownout bench), function and function_typical, which calibrate through the refresh.
+   * - 32
+     - popmix_cal decided each bit 5 clocks after the trial changed. With the slowest corner's model the output was still 0.36 LSB from its final value, and offsets 0.3 LSB from the thresholds of codes 16, 32 and 48 gave 8 wrong codes of 18.
+     - high
+     - Each trial is held 8 clocks.
+     - logic_bench, whose threshold cases run with the model parameters of tt and of ss_hot.
+   * - 33
+     - An enable taken from the first synchroniser stage aborted one clock early and still passed the logic bench, whose aborts fell where the code did not change on that clock.
+     - medium
+     - An abort case placed so that the held code changes on the clock where the abort takes effect.
+     - logic_bench.
+   * - 34
+     - The trim bench searched with the typical model parameters at every corner and sample, so the time constants, gain, comparator delay and noise of the search were those of tt.
+     - high
+     - The trim bench takes every parameter of the search from block decks and its own transients at the same corner and sample.
+     - residual_offset at four corners with 8 samples; tests/check_model_args.test for the committed parameter files.
+   * - 35
+     - The comparator was strobed through reception. Each strobe kicked the output common mode by -16 and +3 mV, and harmonics of 20 MHz fell on multiples of the LO.
+     - medium
+     - popmix_cal gates the strobe (cmp_clk) with a falling-edge enable, so that it runs only during a search. The benches take the strobe from it, and rx holds it low.
+     - strobe_stopped at four corners (chain), logic_bench for the strobe's pulses.
+   * - 36
+     - Magic's full DRC of the routed GDS of popmix_cal found 22 licon.8a errors in sky130_fd_sc_hd__clkdlybuf4s15_1 port buffers while the router reported no violation.
+     - medium
+     - The cell is kept out of the flow, and the flow bench counts Magic's DRC errors in 6_final.gds. make test-logic simulates the routed netlist with the kit's cell models.
+     - flow_drc; make test-logic.

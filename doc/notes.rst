@@ -124,7 +124,7 @@ The gate filters (200 kohm into about 10 pF) settle with a 2 us time constant, s
 2. With 8-unit references the filter capacitors slew at 12.8 uA, and the n-side gate was still 77 to 140 mV from its reference at the release. 32-unit references fixed the slew, and 16 units (after the power change above) still settle within the delay.
 3. An nfet alone across the n-side filter hardly conducts at ss_cold, where the gate sits near 0.9 V, and the sink total was still 27 uA off 0.1 us after the ramp. Both switches are transmission gates.
 
-The delay does not run again after a brown-out, because its capacitor is discharged only through a drain junction. startup_slow (a supply that stalls at 1.1 V for 20 us) and startup_high (inputs and outputs held at vdd) therefore judge the OTA alone. In startup_slow the DAC's source and sink totals were still 12 and 28 uA from their final values 6 us after the final ramp at tt, and in startup_high 3 and 6 uA after 6 us, so calibration after such an event must wait about 10 us.
+The delay does not run again after a brown-out, because its capacitor is discharged only through a drain junction. startup_slow (a supply that stalls at 1.1 V for 20 us) and startup_high (inputs and outputs held at vdd) therefore judge the OTA alone. In startup_slow the DAC's source and sink totals were still 12 and 28 uA from their final values 6 us after the final ramp at tt, and in startup_high 3 and 6 uA after 6 us, so a calibration started 2 us after such an event would have chosen its code with the DAC off. The refresh below mends that.
 
 Trim DAC switch length
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -137,6 +137,14 @@ With a 100 ps maximum time step the offset search reported 3.8 mV on a comparato
 Comparator offset from the latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first StrongARM (12/0.5 um lvt pair, pfet_01v8 latch devices, wide clocked tail) gave 6.7 mV sigma in 20 samples, and a larger pair made it worse. The pfet_01v8 latch devices conduct only once p and q approach 1 V, when the input pair is already near triode, so their mismatch reached the input almost undivided. With lvt latch PMOS and a starved tail (3/0.5 um) the pair gains about 7 before the latch fires, and 30 samples give 1.9 mV sigma.
+
+Trim DAC after a brown-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-on delay ran once, so a supply dip left the gate filters to recover on their own 2 us time constant. In the brownout bench (vdd at 1.0 V from 1.1 to 3.1 us, back at 3.2 us, code 8 held, LO static) the DAC's source and sink totals were still 50 to 65 uA from their operating point at 5.25 us, when a search may start (50.4 uA at tt, 59.8 at ss_cold, 64.6 at ff_cold), and a search started there lands about 10 codes off. popmix_cal now raises trim_refresh for the first clocks of every search, and a NAND in place of the delay's first inverter closes the bypass switches while it is high. The refresh length took two attempts:
+
+1. 8 clocks (400 ns). The p-side gate line carries the filter capacitor and the gates of 96 source units, about 18 pF, against 0.13 mS of the reference diode, so the references settle with about 140 ns. At the first decision the sink total was still 2.83 uA off at tt, against half a unit (0.8 uA).
+2. 16 clocks (800 ns). At the first decision, 400 ns after the release, the worst total is 0.107 uA off at tt, 0.211 at ss_cold, 0.188 at ss_hot and 0.142 at ff_cold (`signoff sim` of the brownout bench at each corner, schematic DAC). The calibration time grows from 2.95 to 3.35 us.
 
 DAC bench integration ringing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -251,6 +259,21 @@ Comparator decision taken as asynchronous
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first constraints for the stock flow treated cmp like cal_en, as an asynchronous input bounded to 10 ns with no hold check. The comparator is strobed by the same 20 MHz clock and its decision arrives 1.6 to 2.7 ns after the rising edge (comparator bench, four corners), so cmp is now an input of clk with 5 ns of maximum and 0.5 ns of minimum delay, and its hold path is timed. The worst setup slack became 9.39 ns (cal_en against its 10 ns bound) and the worst hold slack 0.118 ns at the fast corner.
+
+Decisions before the baseband settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+popmix_cal took each decision 5 clocks (250 ns) after the trial code changed. Driven with a 16-code step, the model's output was then 0.149 LSB from its final value with the tt parameters and 0.358 LSB with the ss_hot ones, and 18 offsets 0.3 LSB either side of the thresholds of codes 16, 32 and 48 gave 6 wrong codes with the ss_hot parameters (-5.83 mV gave code 48 where the thresholds give 47). The logic bench had passed, because it ran the tt parameters only and kept every offset at least half a step from a threshold. Each trial is now held 8 clocks, so the decision comes 350 ns after the change, when the same step is within 0.024 LSB (tt) and 0.082 LSB (ss_hot). The logic bench runs every case with both parameter sets, including the 18 threshold cases, and the old hold fails them.
+
+Abort taken one clock early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A design that took its enable from the first synchroniser stage, and so aborted one clock early, passed the logic bench, because its aborts fell on clocks where the code did not change. An abort is now placed as the MSB is decided, so the held code differs by one clock, and that design fails 6 checks a parameter set.
+
+Comparator strobe through reception
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator was strobed by the free-running 20 MHz clock. In rx at tt each falling strobe kicked the output common mode by -16 mV and each rising one by +3 mV, recovering within 1 mV only after 20 to 24 ns of the 25 ns half period, and the 183rd harmonic of 20 MHz falls on 4 f_LO. popmix_cal now drives cmp_clk itself: clk gated by an enable registered on the falling edge, running from the start of a search through its last decision. rx holds cmp_clk low, as it stays after calibration, and chain takes it from the logic and judges it after cal_done (strobe_stopped).
 
 CI time
 -------

@@ -14,6 +14,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STANDARD_CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(STANDARD_CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# the platform appends its own list after this file. The GDS of clkdlybuf4s15_1 carries licon.8a
+# errors that Magic finds and the router does not, and buffer_ports picks it for the ports
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1
+
 # floorplan
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5 5 75 75

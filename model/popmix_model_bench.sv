@@ -16,9 +16,11 @@ module popmix_model_bench;
     logic [5:0] trim;
     logic       cal_done;
     logic       cal_sat;
+    logic       cmp_clk;
+    logic       trim_refresh;
 
-    popmix_model model (.emf, .trim, .cmp_clk(clk), .cmp, .vout, .vport);
-    popmix_cal cal (.clk, .rst_n, .cal_en, .cmp, .trim, .cal_done, .cal_sat);
+    popmix_model model (.emf, .trim, .cmp_clk, .cmp, .vout, .vport);
+    popmix_cal cal (.clk, .rst_n, .cal_en, .cmp, .trim, .cal_done, .cal_sat, .cmp_clk, .trim_refresh);
 
     always #(CLOCK_NS / 2) clk = ~clk;
 

@@ -3,6 +3,7 @@
 module popmix_cal_reset_tb;
 
     localparam real PERIOD = 50.0;
+    localparam real SETTLE = 10.0;
     localparam int ROUNDS = 12;
     localparam int CLOCKS_AFTER = 80;
 
@@ -13,6 +14,8 @@ module popmix_cal_reset_tb;
     logic [5:0] trim;
     logic       cal_done;
     logic       cal_sat;
+    logic       cmp_clk;
+    logic       trim_refresh;
 
     int seed = 20240;
     int unknowns = 0;
@@ -32,6 +35,10 @@ module popmix_cal_reset_tb;
             unknown("cal_done", cal_done, where);
         if ($isunknown(cal_sat))
             unknown("cal_sat", cal_sat, where);
+        if ($isunknown(cmp_clk))
+            unknown("cmp_clk", cmp_clk, where);
+        if ($isunknown(trim_refresh))
+            unknown("trim_refresh", trim_refresh, where);
     endtask
 
     task automatic unknown(input string name, input logic [5:0] value, input string where);
@@ -42,7 +49,7 @@ module popmix_cal_reset_tb;
 
     always @(posedge clk or negedge clk)
         if (watching) begin
-            #1;
+            #(SETTLE);
             sample("clocked");
         end
 
@@ -70,10 +77,16 @@ module popmix_cal_reset_tb;
                 cmp = round == 0 ? 1'bx : any_level($urandom(seed));
             end
 
-            // asynchronous assertion at a random phase, inputs still wild
-            #($urandom(seed) % 50 + 1);
+            // asynchronous assertion at a random phase, inputs still wild. The first round asserts it
+            // early in a high half of clk, where a strobe enable left out of the reset shows.
+            if (round == 0) begin
+                @(posedge clk);
+                #1;
+            end else begin
+                #($urandom(seed) % 50 + 1);
+            end
             rst_n = 1'b0;
-            #1;
+            #(SETTLE);
             watching = 1'b1;
             sample("at assertion");
             repeat (2 + $urandom(seed) % 6) begin

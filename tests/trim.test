@@ -33,19 +33,26 @@ proc numbers {format args} {
     return [lmap value $args {format $format $value}]
 }
 
-# the bench itself, with ngspice replaced by a script that prints the log named after each deck
+# the bench itself, with ngspice replaced by a script that prints the log named after each deck and
+# leaves the data files named DECK/FILE in the deck's folder
 proc bench {logs args} {
     global root scratch cases env
     set run [file join $scratch run_[incr ::bench_runs]]
-    file mkdir [file join $run bin] [file join $run logs] [file join $run out]
+    file mkdir [file join $run bin] [file join $run logs] [file join $run files] [file join $run out]
     foreach {name case} $logs {
-        file copy [file join $cases $case] [file join $run logs $name.log]
+        if {[string match */* $name]} {
+            file mkdir [file join $run files [file dirname $name]]
+            file copy [file join $cases $case] [file join $run files $name]
+        } else {
+            file copy [file join $cases $case] [file join $run logs $name.log]
+        }
     }
     set fake [file join $run bin ngspice]
     set channel [open $fake w]
     puts $channel "#!/bin/sh
 name=\$(basename \"\$2\" .sp)
 test -f $run/logs/\$name.log || { echo \"no log for \$name\"; exit 1; }
+if test -d $run/files/\$name; then cp $run/files/\$name/* .; fi
 cat $run/logs/\$name.log"
     close $channel
     file attributes $fake -permissions 0755
@@ -268,7 +275,10 @@ test trim-7.10 {ngspice error} -body {
 } -returnCodes error -errorCode TRIM -match glob -result {ngspice reported 'Error: vout_probe: no such vector.' in tran1.sp; see *trim_error.log}
 
 # whole bench on written logs
-set known {tran1 trim_tran1.log comparator trim_comparator.log tran2 trim_tran2.log}
+set blocks {model_baseband trim_model_baseband.log model_mixer trim_model_mixer.log model_sweep trim_model_sweep.log
+    model_mixer/model_switch.txt trim_model_switch.txt model_mixer/model_gates.txt trim_model_gates.txt
+    model_sweep/model_sweep.txt trim_model_sweep.txt}
+set known [list tran1 trim_tran1.log comparator trim_comparator.log tran2 trim_tran2.log {*}$blocks]
 
 test trim-8.1 {figures printed by the bench} -body {
     lassign [bench $known] status output message
@@ -286,7 +296,10 @@ test trim-8.1 {figures printed by the bench} -body {
         "noise_gain = 10.000" \
         "step_mv = 0.2000" \
         "cmp_offset_mv = 0.600" \
-        [format "model_error_mv = %.4f" [expr {abs(-0.45e-3 - $expected) / 10.0 * 1e3}]]] \n]
+        [format "model_error_mv = %.4f" [expr {abs(-0.45e-3 - $expected) / 10.0 * 1e3}]] \
+        "settle_tau_ns = 57.71" \
+        "model_tau_ns = 24.60" \
+        "cmp_delay_ns = 2.100"] \n]
     list $status $message [expr {$output eq $wanted ? "as wanted" : $output}]
 } -result {0 {} {as wanted}}
 
@@ -337,10 +350,64 @@ test trim-8.9 {bench with ngspice failing} -body {
     list $status $output $message
 } -match glob -result {1 {} {trim: ngspice failed on comparator.sp: child process exited abnormally; see */comparator.log}}
 
+test trim-8.10 {bench with a block deck failing} -body {
+    lassign [bench [dict remove $known model_mixer]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {trim: ngspice failed on model_mixer.sp: child process exited abnormally; see */model_mixer/model_mixer.log}}
+
+test trim-8.11 {bench with no decision time from the comparator deck} -body {
+    lassign [bench [dict replace $known comparator trim_comparator_no_delay.log]] status output message
+    list $status $output $message
+} -result {1 {} {trim: comparator printed no cmp_delay_ns}}
+
+test trim-8.12 {times of every deck} -body {
+    lassign [bench $known] status output message out
+    read_text [file join $out cpu.txt]
+} -result {tran1 analysis_s 92.8764
+tran1 elapsed_s 93.417
+comparator analysis_s 2.4123
+comparator elapsed_s 21.05
+model_baseband analysis_s 0.687
+model_baseband elapsed_s 1.218
+model_mixer analysis_s 1.983
+model_mixer elapsed_s 2.26
+model_sweep analysis_s 4.021
+model_sweep elapsed_s 4.535
+tran2 analysis_s 29.93
+tran2 elapsed_s 30.2
+}
+
+test trim-8.13 {refresh held low in every deck, decision time about the offset at two strobes} -body {
+    lassign [bench $known] status output message out
+    set found {}
+    foreach deck {tran1 comparator tran2} {
+        lappend found [regexp -line {^vrefresh trim_refresh 0 0$} [read_text [file join $out $deck.sp]]]
+    }
+    set text [read_text [file join $out comparator.sp]]
+    foreach pattern {
+        {^alter @vstepp\[pulse\] = \[ -0.0005 0.0005 50n 1n 1n 49n 100n \]$}
+        {^alter @vstepn\[pulse\] = \[ 0.0005 -0.0005 50n 1n 1n 49n 100n \]$}
+        {^meas tran delay_rise trig v\(cmp_clk\) val=\$&half rise=1 td=70n targ v\(cmp\) val=\$&half rise=1 td=70n$}
+        {^meas tran delay_fall trig v\(cmp_clk\) val=\$&half rise=1 td=120n targ v\(cmp\) val=\$&half fall=1 td=120n$}
+        {^vclk clk_src 0 pulse\(0 \{vdd\} 25n 100p 100p 24.9n 50n\)$}
+    } {
+        lappend found [regexp -line $pattern $text]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
+test trim-8.14 {the search takes the sample's block decks, not a typical set} -body {
+    lassign [bench $known] status output message out
+    set arguments [read_arguments [file join $out model.args]]
+    lmap key {a0 rf_diff cf_diff c_node tau_zero tau_one tau_two k_mix q_port noise_density k3 cmp_delay_ns r_mix cmp_offset seed} {
+        format "%s %.6g" $key [dict get $arguments $key]
+    }
+} -result {{a0 1000} {rf_diff 2000} {cf_diff 4e-12} {c_node 1e-11} {tau_zero 5.00012e-09} {tau_one 1.50001e-06} {tau_two 0} {k_mix 0.636624} {q_port 0.666667} {noise_density 2e-09} {k3 -0.012} {cmp_delay_ns 2.1} {r_mix 219.756} {cmp_offset 0.0006} {seed 1}}
+
 # model parameters from the sample's dc figures, checked against the model's own relations
 proc model_figures {arguments} {
-    set a0 [dict get $arguments a0]
-    set rf_diff [dict get $arguments rf_diff]
+    set a0 [expr {double([dict get $arguments a0])}]
+    set rf_diff [expr {double([dict get $arguments rf_diff])}]
     set r_mix [dict get $arguments r_mix]
     set loop [expr {1 + $rf_diff / $r_mix}]
     set conductance [expr {1 / $r_mix + (1 + $a0) / $rf_diff}]
@@ -366,18 +433,18 @@ test trim-9.3 {model bits binary, zero current at code 31.5} -body {
         [format %.6g [expr {[dict get $arguments dac_code0] / $unit}]]
 } -result {{2 4 8 16 32} -31.5}
 
-test trim-9.4 {model keeps the typical set and takes the comparator offset and seed} -body {
+test trim-9.4 {model keeps the block parameters and takes the comparator offset and seed} -body {
     set arguments [model_arguments {a0 1000 rf_diff 2000 k3 -0.01 cmp_offset 9} 0 20.0 6e-3 -2e-3 7]
     list [dict get $arguments k3] [dict get $arguments cmp_offset] [dict get $arguments seed]
 } -result {-0.01 -2e-3 7}
 
 test trim-9.5 {model without the ota gain} -body {
     model_arguments {rf_diff 2000} 0 20.0 6e-3 0 1
-} -returnCodes error -result {the typical model parameters have no a0}
+} -returnCodes error -result {the block parameters have no a0}
 
 test trim-9.6 {noise gain at the ota gain} -body {
     model_arguments {a0 20 rf_diff 2000} 0 20.0 6e-3 0 1
-} -returnCodes error -result {noise gain 20.0 is not below the ota gain 20}
+} -returnCodes error -result {noise gain 20.0 is not below the ota gain 20.0}
 
 test trim-9.7 {parameter file} -body {
     read_arguments [file join $cases trim_model.args]
@@ -394,6 +461,187 @@ test trim-9.9 {missing parameter file} -body {
 test trim-9.10 {parameter file naming one parameter twice} -body {
     read_arguments [file join $cases trim_model_repeated.args]
 } -returnCodes error -match glob -result {*/trim_model_repeated.args gives +a0 twice}
+
+# settling time constant
+test trim-10.1 {time constant of three averages halving their steps} -body {
+    numbers %.3f [expr {[settling_tau 26.3e-3 25.9e-3 25.7e-3 40e-9] * 1e9}] [expr {[settling_tau 0.2 0.6 0.8 40e-9] * 1e9}]
+} -result {57.708 57.708}
+
+test trim-10.2 {ratio and spacing set the time constant} -body {
+    numbers %.3f [expr {[settling_tau 0.0 0.9 0.99 40e-9] * 1e9}] [expr {[settling_tau 0.0 0.9 0.99 20e-9] * 1e9}]
+} -result {17.372 8.686}
+
+test trim-10.3 {averages that move apart give no time constant} -body {
+    settling_tau 0.010 0.011 0.013 40e-9
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.011, 0.013 V give no settling time constant}
+
+test trim-10.4 {averages that turn back give no time constant} -body {
+    settling_tau 0.010 0.012 0.011 40e-9
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.012, 0.011 V give no settling time constant}
+
+test trim-10.5 {a first pair that stands still gives no time constant} -body {
+    settling_tau 0.010 0.010 0.011 40e-9
+} -returnCodes error -errorCode TRIM -result {averages 0.01, 0.01, 0.011 V give no settling time constant}
+
+# model loop
+test trim-11.1 {slowest rate of three real roots} -body {
+    format %.9f [slowest_rate {6 11 6 1}]
+} -result 1.000000000
+
+test trim-11.2 {a complex pair slower than the real root} -body {
+    format %.9f [slowest_rate {50 25 12 1}]
+} -result 1.000000000
+
+test trim-11.3 {a real root slower than the complex pair} -body {
+    format %.9f [slowest_rate {2.5 6 2.5 1}]
+} -result 0.500000000
+
+test trim-11.4 {quadratic at the scale of the loop, with and without a zero cubic term} -body {
+    numbers %.6e [slowest_rate {0.01 1.1e-9 1e-17}] [slowest_rate {0.01 1.1e-9 1e-17 0.0}]
+} -result {1.000000e+07 1.000000e+07}
+
+test trim-11.5 {linear} -body {
+    slowest_rate {3 2}
+} -result 1.5
+
+test trim-11.6 {a root in the right half plane} -body {
+    slowest_rate {1 -2 1}
+} -returnCodes error -errorCode TRIM -result {the loop is not stable: characteristic coefficients 1 -2 1}
+
+test trim-11.7 {no roots} -body {
+    slowest_rate {5 0}
+} -returnCodes error -errorCode TRIM -result {no roots of order 0: 5}
+
+set loop {a0 89.1 r_mix 1010.1010101010101 rf_diff 1e4 cf_diff 0 c_node 1e-11 tau_zero 0 tau_one 1e-6 tau_two 0}
+
+test trim-11.8 {model loop with poles at 10 and 100 Mrad/s} -body {
+    format %.4f [expr {[model_tau $loop] * 1e9}]
+} -result 100.0000
+
+test trim-11.9 {model loop with one pole: tau_one (g + G) / (g + (1 + a0) G)} -body {
+    format %.4f [expr {[model_tau {a0 99 r_mix 1000 rf_diff 1000 cf_diff 0 c_node 0 tau_zero 0 tau_one 1e-6 tau_two 0}] * 1e9}]
+} -result 19.8020
+
+test trim-11.10 {with a second ota pole the slowest root still solves the loop's equation} -body {
+    set tau [model_tau [dict replace $loop tau_two 1e-9]]
+    set s [expr {-1 / $tau}]
+    set poles [expr {(1 + $s * 1e-6) * (1 + $s * 1e-9)}]
+    set equation [expr {$poles * (9.9e-4 + $s * 1e-11) + ($poles + 89.1) * 1e-4}]
+    list [format %.4f [expr {$tau * 1e9}]] [expr {abs($equation) < 1e-12}]
+} -result {98.9988 1}
+
+test trim-11.11 {model loop without a parameter} -body {
+    model_tau [dict remove $loop tau_two]
+} -returnCodes error -errorCode TRIM -result {the model parameters give no tau_two}
+
+test trim-11.12 {model loop with a garbled parameter} -body {
+    model_tau [dict replace $loop cf_diff 4p]
+} -returnCodes error -errorCode TRIM -result {the model parameters give no cf_diff}
+
+# model parameters of the block decks
+proc case_table {name minimum} {
+    global cases
+    return [table [file join $cases $name] $minimum]
+}
+
+test trim-12.1 {switch conductance between and beyond the sweep's points} -body {
+    set switch {{0 -1e-8} {0.5 0.01} {1.0 0.03}}
+    numbers %.6g [conductance $switch 0.75] [conductance $switch 0.25] [conductance $switch -0.1] [conductance $switch 0] [conductance $switch 2.0]
+} -result {0.02 0.005 0 0 0.03}
+
+test trim-12.2 {ideal commutating switches: 2/pi behind ra + 2 rsw} -body {
+    set mixer [mixer_parameters [case_table trim_model_switch.txt 20] [case_table trim_model_gates.txt 200] 915e6 50.0 1.8]
+    list [numbers %.6f [dict get $mixer k_mix] [expr {2 / (520 * sin(acos(-1) / 520))}]] \
+        [numbers %.6f {*}[dict values [dict remove $mixer k_mix]]]
+} -result {{0.636624 0.636624} {50.000000 150.000000 0.666667}}
+
+test trim-12.3 {source resistance counts once in r_mix} -body {
+    set mixer [mixer_parameters [case_table trim_model_switch.txt 20] [case_table trim_model_gates.txt 200] 915e6 100.0 1.8]
+    numbers %.6f [dict get $mixer r_mix] [dict get $mixer q_port]
+} -result {200.000000 0.500000}
+
+test trim-12.4 {lo record shorter than one period} -body {
+    mixer_parameters [case_table trim_model_switch.txt 20] [lrange [case_table trim_model_gates.txt 200] 0 299] 915e6 50.0 1.8
+} -returnCodes error -errorCode TRIM -result {the lo record holds 300 samples in one period}
+
+test trim-12.5 {switches that never conduct} -body {
+    mixer_parameters [lmap row [case_table trim_model_switch.txt 20] {list [lindex $row 0] 0.0}] \
+        [case_table trim_model_gates.txt 200] 915e6 50.0 1.8
+} -returnCodes error -errorCode TRIM -result {the switches never conduct: c1 0.0, y_bb 0.0}
+
+test trim-12.6 {baseband cell, ota pole and zero, noise} -body {
+    set cell [baseband_parameters [measurements model_baseband [read_text [file join $cases trim_model_baseband.log]] log] 1e6]
+    lmap key {rf_diff cf_diff c_node a0 tau_zero tau_one tau_two noise_density} {format %.4g [dict get $cell $key]}
+} -result {2000 4e-12 1e-11 1000 5e-09 1.5e-06 0 2e-09}
+
+# a0 / A = (1 + j w tau_one) (1 + j w tau_two)
+proc two_poles {tau_one tau_two} {
+    set w [expr {2 * acos(-1) * 1e6}]
+    set re [expr {1 - $w ** 2 * $tau_one * $tau_two}]
+    set im [expr {$w * ($tau_one + $tau_two)}]
+    set size [expr {$re ** 2 + $im ** 2}]
+    return [dict create rf1_ohm 1000.0 rf2_ohm 1000.0 cf1_pf 8.0 cf2_pf 8.0 cbb1_pf 20.0 cbb2_pf 20.0 ota_dc 700.0 \
+        ota_re [expr {700 * $re / $size}] ota_im [expr {-700 * $im / $size}] onoise_v 4e-8 gain_on 20.0]
+}
+
+test trim-12.7 {ota with two poles, given in either order} -body {
+    set found {}
+    foreach {first second} {1.5e-6 2e-8 2e-8 1.5e-6} {
+        set cell [baseband_parameters [two_poles $first $second] 1e6]
+        lappend found [lmap key {tau_zero tau_one tau_two} {format %.4g [dict get $cell $key]}]
+    }
+    set found
+} -result {{0 1.5e-06 2e-08} {0 1.5e-06 2e-08}}
+
+test trim-12.8 {ota phase leading at 1 MHz} -body {
+    baseband_parameters [dict replace [two_poles 1.5e-6 2e-8] ota_im 50.0] 1e6
+} -returnCodes error -errorCode TRIM -match glob -result {ota phase at 1 MHz is not lagging: a0 / A = * + j -*}
+
+test trim-12.9 {baseband log without a capacitance} -body {
+    baseband_parameters [dict remove [two_poles 1.5e-6 2e-8] cbb2_pf] 1e6
+} -returnCodes error -errorCode TRIM -result {model_baseband printed no cbb2_pf}
+
+test trim-12.10 {third-order term of the static transfer, even part left out} -body {
+    format %.6f [third_order [case_table trim_model_sweep.txt 11]]
+} -result -0.012000
+
+test trim-12.11 {sweep not symmetric about zero} -body {
+    third_order [lrange [case_table trim_model_sweep.txt 11] 1 end]
+} -returnCodes error -errorCode TRIM -result {the sweep is not symmetric about zero}
+
+test trim-12.12 {static transfer with no gain} -body {
+    third_order [lmap row [case_table trim_model_sweep.txt 11] {list [lindex $row 0] [expr {-[lindex $row 0]}]}]
+} -returnCodes error -errorCode TRIM -match glob -result {static gain of -0.5* from the sweep: the baseband does not amplify}
+
+test trim-12.13 {dac bits in amperes} -body {
+    set values {dac_code0_ua -200 dac_bit0_ua 6.25 dac_bit1_ua 12.5 dac_bit2_ua 25 dac_bit3_ua 50 dac_bit4_ua 100 dac_bit5_ua 200}
+    lmap {key value} [dac_parameters $values] {format "%s %.4g" $key $value}
+} -result {{dac_code0 -0.0002} {dac_bit0 6.25e-06} {dac_bit1 1.25e-05} {dac_bit2 2.5e-05} {dac_bit3 5e-05} {dac_bit4 0.0001} {dac_bit5 0.0002}}
+
+test trim-12.14 {dac log without a bit} -body {
+    dac_parameters {dac_code0_ua -200 dac_bit0_ua 6.25 dac_bit1_ua 12.5 dac_bit2_ua 25 dac_bit4_ua 100 dac_bit5_ua 200}
+} -returnCodes error -errorCode TRIM -result {dac printed no dac_bit3_ua}
+
+test trim-12.15 {garbled table} -body {
+    case_table trim_model_switch_garbled.txt 20
+} -returnCodes error -errorCode TRIM -match glob -result {' 6.3000000000e-01 O.0000000000e+00' in */trim_model_switch_garbled.txt is not numeric}
+
+test trim-12.16 {table shorter than wanted, and no table} -body {
+    list [catch {case_table trim_model_sweep.txt 30} first] $first [catch {case_table trim_model_none.txt 1} second] $second
+} -match glob -result {1 {*/trim_model_sweep.txt holds 21 rows, fewer than 30} 1 {no data in */trim_model_none.txt}}
+
+test trim-12.17 {parameter table in order, rsw_ohm printed only} -body {
+    set parameters {}
+    parameter rsw_ohm 30.0 ohm "switch"
+    parameter k_mix 0.69 "" "mixer"
+    parameter a0 719.5 "" "ota"
+    list [parameter_dict] [parameter_value a0] [parameter_table]
+} -result {{k_mix 0.69 a0 719.5} 719.5 {{parameter rsw_ohm        30             ohm      switch} {parameter k_mix          0.69                    mixer} {parameter a0             719.5                   ota}}}
+
+test trim-12.18 {parameter not in the table} -body {
+    set parameters {}
+    parameter_value k3
+} -returnCodes error -errorCode TRIM -result {no model parameter k3}
 
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)

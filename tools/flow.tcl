@@ -21,7 +21,7 @@ foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
         fail "$name is not set"
     }
 }
-foreach tool {make yosys openroad klayout} {
+foreach tool {make yosys openroad klayout magic} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on the path"
     }
@@ -67,6 +67,8 @@ set odb [require_file [file join $results_dir 6_final.odb]]
 set sdc [require_file [file join $results_dir 6_final.sdc]]
 set spef [require_file [file join $results_dir 6_final.spef]]
 set drc_report [require_file [file join $reports_dir 5_route_drc.rpt]]
+set gds [require_file [file join $results_dir 6_final.gds]]
+set magic_rc [require_file [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 
 # measurement session
 set measure_script [file join $log_dir measure.tcl]
@@ -103,12 +105,26 @@ if {$category eq "NULL"} {
     error "no DRC marker category in $odb"
 }
 
+# pins under set_data_check, which the top paths of each group can leave out
+set channel [open $sdc]
+set checked {}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^set_data_check .* -(?:rise_|fall_)?to \[get_pins \{([^\}]+)\}\]} $line -> pin]} {
+        lappend checked $pin
+    }
+}
+close $channel
+set checked [lsort -unique $checked]
+
 report_parasitic_annotation -report_unannotated
 check_setup -verbose
 set figures [list markers [count_markers $category]]
 foreach corner $corners {
     report_checks -corner $corner -path_delay max -group_path_count 5
     report_checks -corner $corner -path_delay min -group_path_count 5
+    foreach pin $checked {
+        report_checks -corner $corner -path_delay min_max -to [get_pins $pin]
+    }
     lappend figures setup_$corner [worst_slack -corner $corner -max]
     lappend figures hold_$corner [worst_slack -corner $corner -min]
 }
@@ -150,6 +166,36 @@ if {$reported != $markers} {
     fail "$drc_report lists $reported violations, 6_final.odb holds $markers markers"
 }
 
+# full Magic DRC of the final GDS, which sees inside the cells where the router's markers do not
+set drc_script [file join $log_dir drc.tcl]
+set drc_log [file join $log_dir drc.log]
+set channel [open $drc_script w]
+puts $channel [list gds read $gds]
+puts $channel [list load $design]
+puts $channel {select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "drc_count [drc list count total]"
+puts "drc_rules [list [drc list why]]"
+quit -noprompt}
+close $channel
+set here [pwd]
+cd $log_dir
+set magic_failed [catch {exec magic -dnull -noconsole -rcfile $magic_rc $drc_script >& $drc_log < /dev/null}]
+cd $here
+if {$magic_failed} {
+    fail "Magic DRC failed, see $drc_log"
+}
+set channel [open $drc_log]
+set drc_text [read $channel]
+close $channel
+set counts [regexp -all -inline -line {^drc_count (.*)$} $drc_text]
+if {[llength $counts] != 2 || ![string is integer -strict [lindex $counts 1]]} {
+    fail "no DRC count in $drc_log"
+}
+set drc_errors [lindex $counts 1]
+
 # slack
 # an unconstrained check comes back as a huge number, which is no measurement
 foreach corner $corners {
@@ -164,6 +210,7 @@ set setup_slack [tcl::mathfunc::min {*}[lmap corner $corners {dict get $figures 
 set hold_slack [tcl::mathfunc::min {*}[lmap corner $corners {dict get $figures hold_$corner}]]
 
 puts "route_violations = $markers"
+puts "drc_errors = $drc_errors"
 puts [format "setup_slack_ns = %.4f" $setup_slack]
 puts [format "hold_slack_ns = %.4f" $hold_slack]
 foreach corner $corners {

@@ -99,7 +99,7 @@ proc row {args} {
 
 set lines {}
 lappend lines "Model records" "=============" ""
-lappend lines "This file is written by tools/model_records.tcl (\`make model-records\`) and is not edited by hand. Every figure below comes from the real-number model, model/popmix_model.sv, with the typical parameters of model/popmix_model_tt.args, which \`make model-args\` takes from the model bench at tt on the extracted core. These records are too long for the continuous integration, which runs the short forms in the model bench." ""
+lappend lines "This file is written by tools/model_records.tcl (\`make model-records\`) and is not edited by hand. Every figure below comes from the real-number model, model/popmix_model.sv, with the typical parameters of model/popmix_model_tt.args, which \`make model-args\` takes from the model bench at tt on the extracted core. These records are too long for the continuous integration, which runs the short forms in the model bench (two tones) and the trim_sweep bench (calibration over 13 offsets)." ""
 
 lappend lines "Two-tone sweep" "--------------" ""
 lappend lines "Two tones of equal available power at 1.0 and 1.2 MHz from the LO, 20 us windows, third-order products at 0.8 and 1.4 MHz, the noise floor read in the empty bin at 1.7 MHz. The IIP3 column is the level plus half the distance from the fundamental to the products. Where the products lie within 20 dB of the floor the IIP3 is not meaningful, and the slope column shows it." ""
