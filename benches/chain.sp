@@ -11,7 +11,7 @@ popmix chain: whole receiver from a supply ramp, calibrates through popmix_cal, 
 * sequence: supply and bias ramp over 1 us. cal_en comes 2 us after the ramp, the time at which the
 * startup row holds the receiver and the trim dac settled. the logic refreshes the dac's filters
 * for 16 clocks, holds each trial 8 clocks and ends 67 clocks after cal_en. the lo starts at the end
-* of the refresh, which needs no lo, so that the first decision still falls 9 clocks after it (6
+* of the refresh, which needs no lo, and the first decision falls 8.5 clocks after it (about 6
 * baseband time constants at ss_hot). the tone follows the search with 0.25 us to settle and a
 * 1 us window.
 .param ramp=1u

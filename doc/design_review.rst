@@ -252,3 +252,8 @@ The receiver as built, with every row met on the extracted core, was read again 
      - medium
      - The cell is kept out of the flow, and the flow bench counts Magic's DRC errors in 6_final.gds. make test-logic simulates the routed netlist with the kit's cell models.
      - flow_drc; make test-logic.
+   * - 37
+     - chain co-simulated popmix_cal through d_cosim, which holds the whole circuit at a truncation tolerance of 1 and cannot take back a step, and the planted DAC fault reran the whole model bench at four corners. CI took 224 to 249 minutes of user CPU against a budget of 150.
+     - medium
+     - chain runs popmix_cal synthesised into native XSPICE gates at the usual tolerance, the DAC fault reruns the short trim_sweep bench, and rx reads its tone from 0.3 to 1.3 us after a check at ss_hot.
+     - test-gates (equivalence with the RTL, ngspice against Icarus), function and function_typical, model_trim_sweep; the CI time in the README.

@@ -275,6 +275,16 @@ Comparator strobe through reception
 
 The comparator was strobed by the free-running 20 MHz clock. In rx at tt each falling strobe kicked the output common mode by -16 mV and each rising one by +3 mV, recovering within 1 mV only after 20 to 24 ns of the 25 ns half period, and the 183rd harmonic of 20 MHz falls on 4 f_LO. popmix_cal now drives cmp_clk itself: clk gated by an enable registered on the falling edge, running from the start of a search through its last decision. rx holds cmp_clk low, as it stays after calibration, and chain takes it from the logic and judges it after cal_done (strobe_stopped).
 
+Design-rule errors in the routed GDS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's full DRC of the stock flow's 6_final.gds found 22 licon.8a errors, two in each sky130_fd_sc_hd__clkdlybuf4s15_1 that the flow had placed as a port buffer, while the router reported no violation, because the defect lies inside that cell's GDS. flow/config.mk adds the cell to the platform's list of cells not to use, and the flow bench now runs Magic's full DRC on the final GDS and prints the count (flow_drc). With the line removed in a scratch copy the flow placed 13 such buffers and the count was 26, all licon.8a.
+
+Clock gate in the stock flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA infers a clock-gating check only where the gated clock reaches a register, and cmp_clk leaves popmix_cal at a port. The constraints therefore find the falling-edge enable flop and its AND gate and put two data checks on the gate, the enable settling before clk rises and holding until clk falls. cmp_clk is a generated clock at its port, and cmp's input delay is taken from it, so that the strobe's own delay is included. The slack of the gate checks is 23.62 ns (setup) and 0.80 ns (hold) at slow, 24.40 and 0.23 ns at fast.
+
 CI time
 -------
 
@@ -294,6 +304,13 @@ With the shorter trim transients the run of commit b11dcee took 235 min of user 
 8. chain at the usual truncation tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit whenever a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). A 0.4 us slice of rx took 34,204 time points with one XSPICE device added, a bridge or a pair of digital inverters alike, against 14,076 without. With ``set xtrtol=7``, the tolerance of every other bench, chain's two runs at tt took 625 s of CPU each against 860 s, with the same codes and calibration time, the offset after calibration within 0.02 mV and the gain 0.06 dB lower. The clean-clone run of that commit (25e2d41) then failed: at ss_cold and ss_hot ngspice stopped with "time reversal (3.425061e-06->3.425058131e-06) in Icarus Shim VPI". At the looser tolerance ngspice takes back steps that the co-simulation of popmix_cal has already passed, and Icarus can't go back in time. Reverted; chain keeps the tolerance that ngspice sets for it. That run took 177 min of user CPU and 36 min of wall time, with two of the five chain runs stopped early.
 
 The clean-clone run of commit e5d43a3, with the trim segments settled by extrapolation, the tone extractor's correction and chain at the tolerance that ngspice sets for it, passed with every row met and every fault caught, but took 249 min of user CPU and 62 min of wall time. The machine was slow in that hour: rx took 318 s a run against 215 s in the run of 25e2d41 an hour earlier and 181 s in the run of 83efa20, chain 1,343 s against 788 s, and trim 163 s a sample against 93 s and 131 s. The CPU figure follows the machine's speed as much as the benches, and the CI time stays in signoff/pending with the figures of this run.
+
+Four more changes, none of which drops a row, corner, sample or LO frequency:
+
+9. popmix_cal as native XSPICE gates. Yosys synthesises the RTL into 104 gates and 28 flops (tools/gates_synth.tcl), tools/gates.tcl writes them as XSPICE digital primitives into build/gates (never committed) and as a Verilog netlist, and `make test-gates` proves that netlist equal to the RTL in Yosys and compares the XSPICE netlist in ngspice with Icarus on two searches. Native gates take back rejected steps, so chain runs at ``xtrtol=7``. At tt chain took 213,217 time points and 275 s of analysis for 7.7 us of circuit time, with the code (18), calibration time and offset as the logic gives them, against 344,296 time points for 6.3 us with d_cosim at the tolerance of 1. chain keeps its supply ramp and its 50 ps step.
+10. The dac_bit_weight fault on a short bench. The row model_trim_sweep moved from the model bench to trim_sweep, which runs the block decks, the DAC and the comparator at its corner and the model's search against 13 offsets, without the rx run. The fault now reruns about 50 s a corner in place of the whole model bench. Under the fault bit 4 reads 202 uA like bit 5 and the worst residual is 4.37 mV at tt.
+11. A shorter rx window. rx saves from 0.25 us and reads its tone from 0.3 to 1.3 us in place of 0.5 to 1.5 us. From one run at ss_hot, where the baseband is slowest, the two windows gave gains 25.7427 and 25.7458 dB and S11 -12.5217 and -12.5233 dB at 915 MHz, and 25.7341 and 25.7368 dB, -12.4835 and -12.4849 dB at 928 MHz. The model bench's rx run uses the same window.
+12. chain starts the LO at the end of the DAC refresh, 0.43 us (8.5 clocks) before the first decision, because the refresh does not need it. Each run then simulates 3.8 us with the LO running in place of 4.7 us.
 
 Drawn core and extraction
 -------------------------
