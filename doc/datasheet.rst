@@ -122,7 +122,7 @@ Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high pass
 Key parameters
 --------------
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit e5d43a3. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+Every figure comes from the whole `.ci/run` on a clean clone of commit 82bbc72. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,16 +142,16 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit e5d43a3. 
      - 902, 915 and 928 MHz, four corners
      - extracted core
    * - S11 at the RF tone, LO running
-     - -22.27
-     - -22.17
+     - -22.28
+     - -22.18
      - -12.50
      - dB
      - 902, 915 and 928 MHz, four corners
      - extracted core
    * - Supply power, LO running
-     - 10.45
-     - 10.48
-     - 10.52
+     - 10.42
+     - 10.46
+     - 10.50
      - mW
      - tt, 902 to 928 MHz
      - extracted core
@@ -191,44 +191,58 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit e5d43a3. 
      - 1 us supply and bias ramp
      - extracted core
    * - Offset before trim at the OTA input, zero trim current
-     - 0.004
-     - 0.139
-     - 0.434
+     - 0.010
+     - 0.140
+     - 0.435
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Residual offset after trim at the OTA input
-     - 0.015
-     - 0.207
-     - 0.517
+     - 0.027
+     - 0.174
+     - 0.437
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Conversion gain after calibration from a supply ramp
      - 25.73
-     - 27.67
-     - 30.51
+     - 27.63
+     - 30.54
      - dB
      - 915 MHz, whole receiver with popmix_cal
      - extracted core
    * - Calibration time from cal_en
-     - 1.925
-     - 1.925
-     - 1.925
+     - 3.325
+     - 3.325
+     - 3.325
      - us
      - 20 MHz clock
      - model
    * - Calibration time from cal_en, logic bench
      - 
-     - 1.950
+     - 3.350
      - 
      - us
      - 20 MHz clock
      - logic in Icarus
+   * - Trim DAC total error at the first decision after a supply dip
+     - 0.107
+     - 0.107
+     - 0.211
+     - uA
+     - vdd at 1.0 V for 2 us, search started 2 us after the return
+     - extracted core
+   * - Output common mode, peak to peak after calibration
+     - 2.01
+     - 3.02
+     - 3.64
+     - mV
+     - -40 dBm tone on, strobe stopped
+     - extracted core
    * - Model gain less transistor gain, magnitude
-     - 0.020
-     - 0.020
-     - 0.131
+     - 0.022
+     - 0.022
+     - 0.133
      - dB
      - 915 MHz, 1 MHz IF
      - model against extracted core
@@ -240,11 +254,11 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit e5d43a3. 
      - two tones at 1.0 and 1.2 MHz IF, -25 and -20 dBm
      - model
    * - Residual after the search, offsets from -6 to 6 mV
-     - 0.243
-     - 0.266
+     - 0.245
+     - 0.264
      - 0.341
      - mV
-     - 13 offsets at the OTA input
+     - 13 offsets at the OTA input, trim_sweep bench
      - model
 
 The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a static sweep of the on-state network on transistors. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
@@ -291,6 +305,6 @@ What is not signed off
 - Wire and contact resistance are not extracted. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm target of the quad and an LO crossing of 1.03 V at tt against 1.0 V.
 - The LO chain, baseband passives, trim DAC, comparator and bias are not drawn. They are simulated as schematics with estimated wire loads.
 - The IIP3 is a model figure. No transistor two-tone run was made.
-- popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations and non-negative slack at slow and fast with a 5% derate. DRC and LVS of its GDS are not judged, because the flow's own LVS step fails as installed.
+- popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations, zero errors in Magic's full DRC of the routed GDS and non-negative slack at slow and fast with a 5% derate. LVS of its GDS is not judged, because the flow's own LVS step fails as installed. The routed netlist passes the logic benches with the kit's functional cell models, without timing.
 - The outputs were not characterised with any load beyond the comparator.
 - The crossed corners (ss and ff at the opposite supply, temperature and passive corners) were run outside the continuous integration and are recorded in the design notes.

@@ -1,7 +1,7 @@
 Model records
 =============
 
-This file is written by tools/model_records.tcl (`make model-records`) and is not edited by hand. Every figure below comes from the real-number model, model/popmix_model.sv, with the typical parameters of model/popmix_model_tt.args, which `make model-args` takes from the model bench at tt on the extracted core. These records are too long for the continuous integration, which runs the short forms in the model bench.
+This file is written by tools/model_records.tcl (`make model-records`) and is not edited by hand. Every figure below comes from the real-number model, model/popmix_model.sv, with the typical parameters of model/popmix_model_tt.args, which `make model-args` takes from the model bench at tt on the extracted core. These records are too long for the continuous integration, which runs the short forms in the model bench (two tones) and the trim_sweep bench (calibration over 13 offsets).
 
 Two-tone sweep
 --------------
@@ -141,7 +141,7 @@ Output spectrum with two tones of -25 dBm each at 1.0 and 1.2 MHz, 200 us sample
    * - 0.15
      - -114.63
    * - 0.20
-     - -94.06
+     - -94.03
    * - 0.25
      - -107.75
    * - 0.30
@@ -199,7 +199,7 @@ Output spectrum with two tones of -25 dBm each at 1.0 and 1.2 MHz, 200 us sample
    * - 1.95
      - -119.66
    * - 2.00
-     - -97.66
+     - -97.64
    * - 2.05
      - -113.04
    * - 2.10
@@ -207,7 +207,7 @@ Output spectrum with two tones of -25 dBm each at 1.0 and 1.2 MHz, 200 us sample
    * - 2.15
      - -109.36
    * - 2.20
-     - -93.54
+     - -93.52
    * - 2.25
      - -107.90
    * - 2.30
@@ -215,7 +215,7 @@ Output spectrum with two tones of -25 dBm each at 1.0 and 1.2 MHz, 200 us sample
    * - 2.35
      - -114.26
    * - 2.40
-     - -100.29
+     - -100.26
    * - 2.45
      - -106.77
    * - 2.50
@@ -311,275 +311,275 @@ The search by popmix_cal on the model, from reset, against 241 offsets at the OT
    * - -12.00
      - 63
      - 1
-     - -2.523
-     - 1.925
+     - -2.524
+     - 3.325
    * - -11.90
      - 63
      - 1
      - -2.424
-     - 1.925
+     - 3.325
    * - -11.80
      - 63
      - 1
-     - -2.324
-     - 1.925
+     - -2.322
+     - 3.325
    * - -11.70
      - 63
      - 1
-     - -2.222
-     - 1.925
+     - -2.225
+     - 3.325
    * - -11.60
      - 63
      - 1
-     - -2.125
-     - 1.925
+     - -2.124
+     - 3.325
    * - -11.50
      - 63
      - 1
-     - -2.023
-     - 1.925
+     - -2.024
+     - 3.325
    * - -11.40
      - 63
      - 1
      - -1.923
-     - 1.925
+     - 3.325
    * - -11.30
      - 63
      - 1
-     - -1.825
-     - 1.925
+     - -1.823
+     - 3.325
    * - -11.20
      - 63
      - 1
      - -1.724
-     - 1.925
+     - 3.325
    * - -11.10
      - 63
      - 1
-     - -1.622
-     - 1.925
+     - -1.625
+     - 3.325
    * - -11.00
      - 63
      - 1
-     - -1.525
-     - 1.925
+     - -1.523
+     - 3.325
    * - -10.90
      - 63
      - 1
-     - -1.424
-     - 1.925
+     - -1.423
+     - 3.325
    * - -10.80
      - 63
      - 1
-     - -1.323
-     - 1.925
+     - -1.322
+     - 3.325
    * - -10.70
      - 63
      - 1
-     - -1.222
-     - 1.925
+     - -1.223
+     - 3.325
    * - -10.60
      - 63
      - 1
-     - -1.124
-     - 1.925
+     - -1.125
+     - 3.325
    * - -10.50
      - 63
      - 1
-     - -1.023
-     - 1.925
+     - -1.024
+     - 3.325
    * - -10.40
      - 63
      - 1
-     - -0.923
-     - 1.925
+     - -0.924
+     - 3.325
    * - -10.30
      - 63
      - 1
-     - -0.823
-     - 1.925
+     - -0.824
+     - 3.325
    * - -10.20
      - 63
      - 1
-     - -0.723
-     - 1.925
+     - -0.724
+     - 3.325
    * - -10.10
      - 63
      - 1
      - -0.624
-     - 1.925
+     - 3.325
    * - -10.00
      - 63
      - 1
-     - -0.524
-     - 1.925
+     - -0.523
+     - 3.325
    * - -9.90
      - 63
      - 1
-     - -0.422
-     - 1.925
+     - -0.423
+     - 3.325
    * - -9.80
      - 63
      - 1
-     - -0.325
-     - 1.925
+     - -0.322
+     - 3.325
    * - -9.70
      - 63
      - 1
-     - -0.224
-     - 1.925
+     - -0.222
+     - 3.325
    * - -9.60
      - 63
      - 1
-     - -0.123
-     - 1.925
+     - -0.122
+     - 3.325
    * - -9.50
      - 63
      - 1
-     - -0.023
-     - 1.925
+     - -0.024
+     - 3.325
    * - 9.20
      - 0
      - 1
-     - -0.276
-     - 1.925
+     - -0.277
+     - 3.325
    * - 9.30
      - 0
      - 1
      - -0.177
-     - 1.925
+     - 3.325
    * - 9.40
      - 0
      - 1
-     - -0.076
-     - 1.925
+     - -0.075
+     - 3.325
    * - 9.50
      - 0
      - 1
      - 0.024
-     - 1.925
+     - 3.325
    * - 9.60
      - 0
      - 1
      - 0.123
-     - 1.925
+     - 3.325
    * - 9.70
      - 0
      - 1
-     - 0.224
-     - 1.925
+     - 0.221
+     - 3.325
    * - 9.80
      - 0
      - 1
-     - 0.324
-     - 1.925
+     - 0.322
+     - 3.325
    * - 9.90
      - 0
      - 1
-     - 0.424
-     - 1.925
+     - 0.423
+     - 3.325
    * - 10.00
      - 0
      - 1
-     - 0.521
-     - 1.925
+     - 0.522
+     - 3.325
    * - 10.10
      - 0
      - 1
-     - 0.622
-     - 1.925
+     - 0.624
+     - 3.325
    * - 10.20
      - 0
      - 1
-     - 0.725
-     - 1.925
+     - 0.724
+     - 3.325
    * - 10.30
      - 0
      - 1
-     - 0.822
-     - 1.925
+     - 0.823
+     - 3.325
    * - 10.40
      - 0
      - 1
-     - 0.924
-     - 1.925
+     - 0.923
+     - 3.325
    * - 10.50
      - 0
      - 1
-     - 1.024
-     - 1.925
+     - 1.023
+     - 3.325
    * - 10.60
      - 0
      - 1
-     - 1.123
-     - 1.925
+     - 1.124
+     - 3.325
    * - 10.70
      - 0
      - 1
      - 1.223
-     - 1.925
+     - 3.325
    * - 10.80
      - 0
      - 1
      - 1.324
-     - 1.925
+     - 3.325
    * - 10.90
      - 0
      - 1
-     - 1.425
-     - 1.925
+     - 1.423
+     - 3.325
    * - 11.00
      - 0
      - 1
      - 1.523
-     - 1.925
+     - 3.325
    * - 11.10
      - 0
      - 1
-     - 1.623
-     - 1.925
+     - 1.625
+     - 3.325
    * - 11.20
      - 0
      - 1
      - 1.723
-     - 1.925
+     - 3.325
    * - 11.30
      - 0
      - 1
-     - 1.823
-     - 1.925
+     - 1.824
+     - 3.325
    * - 11.40
      - 0
      - 1
-     - 1.921
      - 1.925
+     - 3.325
    * - 11.50
      - 0
      - 1
-     - 2.023
-     - 1.925
+     - 2.022
+     - 3.325
    * - 11.60
      - 0
      - 1
-     - 2.122
-     - 1.925
+     - 2.124
+     - 3.325
    * - 11.70
      - 0
      - 1
      - 2.224
-     - 1.925
+     - 3.325
    * - 11.80
      - 0
      - 1
-     - 2.323
-     - 1.925
+     - 2.324
+     - 3.325
    * - 11.90
      - 0
      - 1
      - 2.423
-     - 1.925
+     - 3.325
    * - 12.00
      - 0
      - 1
      - 2.523
-     - 1.925
+     - 3.325

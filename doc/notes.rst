@@ -146,6 +146,8 @@ The power-on delay ran once, so a supply dip left the gate filters to recover on
 1. 8 clocks (400 ns). The p-side gate line carries the filter capacitor and the gates of 96 source units, about 18 pF, against 0.13 mS of the reference diode, so the references settle with about 140 ns. At the first decision the sink total was still 2.83 uA off at tt, against half a unit (0.8 uA).
 2. 16 clocks (800 ns). At the first decision, 400 ns after the release, the worst total is 0.107 uA off at tt, 0.211 at ss_cold, 0.188 at ss_hot and 0.142 at ff_cold (`signoff sim` of the brownout bench at each corner, schematic DAC). The calibration time grows from 2.95 to 3.35 us.
 
+With trim_refresh held low, which leaves the bypass to the power-on delay alone as before, the same deck at tt reads 42.1 uA at the first decision (the sink total) and the output 51.5 mV from its operating point, so brownout_dac fails on the earlier design.
+
 DAC bench integration ringing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first dac bench reported 0.62 LSB of INL at code 32 while every internal node of the DAC held still. The currents in the sources that hold bbp and bbn rang under the trapezoidal rule, so the bench now integrates with gear and averages each code over its second half.
@@ -303,14 +305,16 @@ With the shorter trim transients the run of commit b11dcee took 235 min of user 
 7. A 50 ps maximum step in rx, now that the tone extractor corrects its interpolation (Tone extractor accepted coarse transient grids). Side by side at tt and 915 MHz the run took 155 s of CPU against 215 s, but S11 moved from -22.17 to -21.31 dB and the gain by -0.07 dB after the correction, so the solution itself changes at that step. Not applied; rx keeps its 25 ps step.
 8. chain at the usual truncation tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit whenever a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). A 0.4 us slice of rx took 34,204 time points with one XSPICE device added, a bridge or a pair of digital inverters alike, against 14,076 without. With ``set xtrtol=7``, the tolerance of every other bench, chain's two runs at tt took 625 s of CPU each against 860 s, with the same codes and calibration time, the offset after calibration within 0.02 mV and the gain 0.06 dB lower. The clean-clone run of that commit (25e2d41) then failed: at ss_cold and ss_hot ngspice stopped with "time reversal (3.425061e-06->3.425058131e-06) in Icarus Shim VPI". At the looser tolerance ngspice takes back steps that the co-simulation of popmix_cal has already passed, and Icarus can't go back in time. Reverted; chain keeps the tolerance that ngspice sets for it. That run took 177 min of user CPU and 36 min of wall time, with two of the five chain runs stopped early.
 
-The clean-clone run of commit e5d43a3, with the trim segments settled by extrapolation, the tone extractor's correction and chain at the tolerance that ngspice sets for it, passed with every row met and every fault caught, but took 249 min of user CPU and 62 min of wall time. The machine was slow in that hour: rx took 318 s a run against 215 s in the run of 25e2d41 an hour earlier and 181 s in the run of 83efa20, chain 1,343 s against 788 s, and trim 163 s a sample against 93 s and 131 s. The CPU figure follows the machine's speed as much as the benches, and the CI time stays in signoff/pending with the figures of this run.
+The clean-clone run of commit e5d43a3, with the trim segments settled by extrapolation, the tone extractor's correction and chain at the tolerance that ngspice sets for it, passed with every row met and every fault caught, but took 249 min of user CPU and 62 min of wall time. The machine was slow in that hour: rx took 318 s a run against 215 s in the run of 25e2d41 an hour earlier and 181 s in the run of 83efa20, chain 1,343 s against 788 s, and trim 163 s a sample against 93 s and 131 s. The CPU figure follows the machine's speed as much as the benches, and the CI time stayed in signoff/pending with the figures of this run until the changes below.
 
 Four more changes, none of which drops a row, corner, sample or LO frequency:
 
-9. popmix_cal as native XSPICE gates. Yosys synthesises the RTL into 104 gates and 28 flops (tools/gates_synth.tcl), tools/gates.tcl writes them as XSPICE digital primitives into build/gates (never committed) and as a Verilog netlist, and `make test-gates` proves that netlist equal to the RTL in Yosys and compares the XSPICE netlist in ngspice with Icarus on two searches. Native gates take back rejected steps, so chain runs at ``xtrtol=7``. At tt chain took 213,217 time points and 275 s of analysis for 7.7 us of circuit time, with the code (18), calibration time and offset as the logic gives them, against 344,296 time points for 6.3 us with d_cosim at the tolerance of 1. chain keeps its supply ramp and its 50 ps step.
+9. popmix_cal as native XSPICE gates. Yosys synthesises the RTL into 104 gates and 28 flops (tools/gates_synth.tcl), tools/gates.tcl writes them as XSPICE digital primitives into build/gates (never committed) and as a Verilog netlist, and `make test-gates` proves that netlist equal to the RTL in Yosys and compares the XSPICE netlist in ngspice with Icarus on two searches. Native gates take back rejected steps, so chain runs at ``xtrtol=7``. At tt chain took 213,217 time points and 275 s of analysis for 7.7 us of circuit time, with the code (18), calibration time and offset as the logic gives them, where a count at tt on commit 448a8dd gave 344,296 time points for 6.3 us with d_cosim at the tolerance of 1. chain keeps its supply ramp and its 50 ps step.
 10. The dac_bit_weight fault on a short bench. The row model_trim_sweep moved from the model bench to trim_sweep, which runs the block decks, the DAC and the comparator at its corner and the model's search against 13 offsets, without the rx run. The fault now reruns about 50 s a corner in place of the whole model bench. Under the fault bit 4 reads 202 uA like bit 5 and the worst residual is 4.37 mV at tt.
 11. A shorter rx window. rx saves from 0.25 us and reads its tone from 0.3 to 1.3 us in place of 0.5 to 1.5 us. From one run at ss_hot, where the baseband is slowest, the two windows gave gains 25.7427 and 25.7458 dB and S11 -12.5217 and -12.5233 dB at 915 MHz, and 25.7341 and 25.7368 dB, -12.4835 and -12.4849 dB at 928 MHz. The model bench's rx run uses the same window.
 12. chain starts the LO at the end of the DAC refresh, 0.43 us (8.5 clocks) before the first decision, because the refresh does not need it. Each run then simulates 3.8 us with the LO running in place of 4.7 us.
+
+The clean-clone run of commit 82bbc72 with these changes took 107.5 min of user CPU and 19.5 min of wall time on 8 cores, with every row met and every fault caught, within the 150 and 40 minutes of the budget. The earlier runs recorded each bench's wall time only, so the share of the saving that came from the machine's speed in that hour can't be separated for rx and trim. chain's count does not depend on it: 28,900 time points a microsecond of circuit time against 54,650 with the co-simulated RTL. A run 1.7 times slower, the spread seen from hour to hour on this machine, would take about 180 min, so the README now gives each bench's time points beside its analysis time.
 
 Drawn core and extraction
 -------------------------
@@ -527,5 +531,5 @@ The architecture's first-cut targets are met where the table below does not list
      - 0.96 V at tt and ss_hot on the extracted final inverters, 1.08 V in one of 12 mismatch samples on the schematic
      - Lowering it further costs duty at ss_cold, which is 48.8%.
    * - CPU of chain (6 min) and trim (2.5 min) per run
-     - chain 7.8 min, trim 1.6 min a sample, rx 1.7 min (one thread, tt, extracted core)
-     - chain now runs 3 us of its 6.3 us with the LO static, trim's segments are 300 ns, its settling 300 ns and its comparator search 6 trials, and the comparator fault runs on a 10 s bench. The whole CI run is recorded in the README.
+     - chain 317 s of analysis a run, trim 61 s a sample, rx 108 s (clean-clone run of 82bbc72, extracted core, eight runs sharing the machine)
+     - chain runs popmix_cal as XSPICE gates at the usual truncation tolerance and 3.9 us of its 7.7 us with the LO static, trim's segments are 200 ns and settled by extrapolation, its comparator search has 6 trials, and the comparator and DAC faults run on short benches. The whole CI run is recorded in the README.
