@@ -147,8 +147,8 @@ test merge-1.2 {one line for each group of parallel fingers} -body {
     lsort [dict keys $merged_fets]
 } -result {{merge_known X0} {merge_known X11} {merge_known X13} {merge_known X4} {merge_known X6} {merge_known X8} {merge_side X0}}
 
-test merge-1.3 {fingers in both orientations, one holding the whole node} -body {
-    merged {merge_known X0} {vss in out vss} 4 {w 4 l 0.15 ad 0.75 pd 5.25 as 0.6 ps 4.3}
+test merge-1.3 {fingers in both orientations} -body {
+    merged {merge_known X0} {vss in out vss} 4 {w 4 l 0.15 ad 0.55 pd 4.05 as 0.6 ps 4.3}
 } -result ok
 
 test merge-1.4 {a group that differs only in w stays apart} -body {
@@ -163,8 +163,8 @@ test merge-1.6 {a pfet group of three} -body {
     merged {merge_known X8} {out in vdd vdd} 3 {w 2 l 0.15 ad 0.33 pd 2.33 as 0.4266667 ps 3.0933333}
 } -result ok
 
-test merge-1.7 {dummies are kept as their own group} -body {
-    list [merged {merge_known X11} {vdd vdd vdd vdd} 2 {w 2 l 0.15 ad 0.475 pd 3.475 as 1.9 ps 13.9}] \
+test merge-1.7 {dummies are kept as their own group, without the whole node again} -body {
+    list [merged {merge_known X11} {vdd vdd vdd vdd} 2 {w 2 l 0.15 ad 0.475 pd 3.475 as 0.785 ps 5.785}] \
         [merged {merge_known X13} {vss vss vss vss} 1 {w 4 l 0.15 ad 0.6 pd 4.3 as 0.6 ps 4.3}]
 } -result {ok ok}
 
@@ -172,11 +172,14 @@ test merge-1.8 {fingers already multiplied count as many, within their own subci
     merged {merge_side X0} {out in vss vss} 3 {w 4 l 0.15 ad 0.5 pd 3.6333333 as 0.7 ps 4.9666667}
 } -result ok
 
-test merge-1.9 {each node keeps its diffusion, and each size its fingers} -body {
+test merge-1.9 {each node without a dummy keeps its diffusion, and each size its fingers} -body {
     set before [totals [fets $input_text]]
     set after [totals $merged_fets]
     set wrong {}
     dict for {key value} $before {
+        if {[lindex $key 2] in {vdd vss}} {
+            continue
+        }
         if {![dict exists $after $key] || ![near [dict get $after $key] $value]} {
             lappend wrong $key
         }
@@ -196,6 +199,30 @@ test merge-1.11 {parallel resistor segments and mim units become one line each} 
         set line
     }
 } -result {{X0 bias tap bottom sky130_fd_pr__res_high_po_1p41 l=8.9 m=4 mult=4} {X3 bias tap bottom sky130_fd_pr__res_high_po_1p41 l=4.67} {X4 top bottom sky130_fd_pr__cap_mim_m3_1 l=30 w=30 m=2 mult=2} {X6 bottom top sky130_fd_pr__cap_mim_m3_1 l=30 w=30}}
+
+test merge-1.12 {a node with dummies keeps the whole node once} -body {
+    set after [totals $merged_fets]
+    lmap {key expected} {{area merge_known vss} 5.2 {perimeter merge_known vss} 38.0
+            {area merge_known vdd} 3.8 {perimeter merge_known vdd} 27.8} {
+        expr {[near [dict get $after $key] $expected] ? "ok" : "$key [dict get $after $key]"}
+    }
+} -result {ok ok ok ok}
+
+test merge-1.13 {a tail and a rail of dummies come out at their drawn diffusion} -body {
+    lassign [merge [file join $cases merge_tail.spice]] status output message
+    set merged_fets [fets $output]
+    set after [totals $merged_fets]
+    list $status \
+        [merged {merge_tail X0} {dp inp tail vdd} 2 {ad 2.9 pd 20.29 as 2.9 ps 20.29}] \
+        [merged {merge_tail X4} {tail tail tail vdd} 2 {ad 4.35 pd 30.435 as 4.35 ps 30.435}] \
+        [merged {merge_rail X0} {vss vss vss vss} 2 {ad 0.95 pd 6.475 as 0.95 ps 6.475}] \
+        [lmap {key expected} {{area merge_tail tail} 29.0 {perimeter merge_tail tail} 202.9
+                {area merge_rail vss} 3.8 {perimeter merge_rail vss} 25.9} {
+            near [dict get $after $key] $expected
+        }]
+} -cleanup {
+    set merged_fets [fets $known_output]
+} -result {0 ok ok ok {1 1 1 1}}
 
 # rejected inputs
 test merge-2.1 {missing file} -body {

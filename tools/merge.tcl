@@ -91,6 +91,8 @@ if {[lindex $cards end 2] eq ""} {
 # group parallel fingers, resistor segments and mim units inside each subcircuit
 set output {}
 set groups [dict create]
+set diffusion [dict create]
+set shorted [dict create]
 set open {}
 set seen_subcircuit 0
 foreach card $cards {
@@ -212,6 +214,24 @@ foreach card $cards {
     }
     dict incr group count $count
     dict set groups $key $group
+
+    # diffusion on each node, and the terminals of fets with drain and source on one net
+    foreach {node area perimeter side} [list $drain ad pd ad $source as ps as] {
+        set share [list [expr {$count * [lindex [dict get $values $area] 1]}] \
+            [expr {$count * [lindex [dict get $values $perimeter] 1]}]]
+        set place [list $open $node]
+        if {![dict exists $diffusion $place]} {
+            dict set diffusion $place {0.0 0.0}
+        }
+        lassign [dict get $diffusion $place] area_sum perimeter_sum
+        dict set diffusion $place [list [expr {$area_sum + [lindex $share 0]}] [expr {$perimeter_sum + [lindex $share 1]}]]
+        if {$drain eq $source} {
+            if {$flipped} {
+                set side [expr {$side eq "ad" ? "as" : "ad"}]
+            }
+            dict lappend shorted $place [list $key $side {*}$share]
+        }
+    }
 }
 if {[llength $open] > 0} {
     fail "$path: .subckt [lindex $open end] has no .ends"
@@ -220,9 +240,28 @@ if {!$seen_subcircuit} {
     fail "$path: no .subckt"
 }
 
+# Magic gives every finger its own share of a node's diffusion, except on a fet whose drain and
+# source are one net. There one terminal has no share, and ext2spice writes the whole node on it
+# (the drawn total) or zero if the node has been written already. A terminal at least as large as
+# the rest of its node is that total, so it keeps only what the shares leave.
+dict for {place terminals} $shorted {
+    lassign [dict get $diffusion $place] area_sum perimeter_sum
+    set largest [lindex [lsort -real -decreasing -index 2 $terminals] 0]
+    lassign $largest key side area perimeter
+    if {$area <= 0.0 || $area < ($area_sum - $area) * (1.0 - 1e-9)} {
+        continue
+    }
+    set perimeter_side [string map {a p} $side]
+    set kept_area [expr {max(0.0, 2.0 * $area - $area_sum)}]
+    set kept_perimeter [expr {max(0.0, 2.0 * $perimeter - $perimeter_sum)}]
+    set group [dict get $groups $key]
+    dict set group $side [expr {[dict get $group $side] - $area + $kept_area}]
+    dict set group $perimeter_side [expr {[dict get $group $perimeter_side] - $perimeter + $kept_perimeter}]
+    dict set groups $key $group
+}
+
 # one line a group. mult must equal m, because the kit divides the mismatch draw by
-# sqrt(mult). Magic puts a node's whole junction on one finger, so every finger gets the
-# group's total over the count.
+# sqrt(mult). Each finger gets the group's total over the count.
 set lines {}
 foreach item $output {
     lassign $item kind content
