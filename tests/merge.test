@@ -224,6 +224,15 @@ test merge-1.13 {a tail and a rail of dummies come out at their drawn diffusion}
     set merged_fets [fets $known_output]
 } -result {0 ok ok ok {1 1 1 1}}
 
+test merge-1.14 {metal4 over metal3 comes off the coupling of each pair of mim plates} -body {
+    lassign [merge [file join $cases merge_mim.spice]] status output message
+    list $status [lmap card [cards $output] {
+        set line [lindex $card 1]
+        if {![string match C* $line]} continue
+        set line
+    }]
+} -result {0 {{C0 top bottom 2.37066f} {C1 sense top 1.54318f} {C2 bottom sense 0f} {C3 top VSUBS 3.1f $ **FLOATING}}}
+
 # rejected inputs
 test merge-2.1 {missing file} -body {
     failure [file join $scratch absent.spice]
@@ -256,6 +265,14 @@ test merge-2.7 {m and mult disagree} -body {
 test merge-2.8 {no file named} -body {
     failure
 } -match glob -result {1 0 1 {merge: usage: *}}
+
+test merge-2.9 {mim units without a coupling between their plates} -body {
+    failure [file join $cases merge_mim_uncoupled.spice]
+} -match glob -result {1 0 1 {merge: *merge_mim_uncoupled.spice: no coupling between bottom and top in merge_mim_uncoupled *}}
+
+test merge-2.10 {mim units with less coupling than their plates' overlap} -body {
+    failure [file join $cases merge_mim_weak.spice]
+} -match glob -result {1 0 1 {merge: *merge_mim_weak.spice: the coupling between bottom and top in merge_mim_weak is 50 fF, less than *}}
 
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)

@@ -6,6 +6,13 @@ set fet_model {(?i)^sky130_fd_pr__(special_)?[np]fet_}
 set resistor_model {(?i)^sky130_fd_pr__res_}
 set capacitor_model {(?i)^sky130_fd_pr__cap_mim_}
 
+# Magic extracts metal4 over metal3 across a mim unit, because its plane order puts capm outside
+# them, although the capm plate shields the two. The kit's Magic tech file gives 84.03 aF/um2 of
+# overlap and 70.52 aF/um along an edge, and the top plate's metal4 sits 0.195 um inside capm.
+set plate_overlap 84.03e-3
+set plate_edge 70.52e-3
+set plate_inset 0.195
+
 proc fail {message} {
     puts stderr "merge: $message"
     exit 1
@@ -93,6 +100,7 @@ set output {}
 set groups [dict create]
 set diffusion [dict create]
 set shorted [dict create]
+set shielded [dict create]
 set open {}
 set seen_subcircuit 0
 foreach card $cards {
@@ -141,7 +149,11 @@ foreach card $cards {
     }
     if {$kind eq "text"} {
         if {$letter in {r c} && [dict size $values] == 0} {
-            number [lindex $nodes 2] "$where: value"
+            set value [number [lindex $nodes 2] "$where: value"]
+            if {$letter eq "c" && [llength $nodes] == 3} {
+                lappend output [list coupling [list [list $open {*}[lsort [lrange $nodes 0 1]]] $value $words $original]]
+                continue
+            }
         }
         lappend output [list text $original]
         continue
@@ -174,6 +186,24 @@ foreach card $cards {
         }
         if {![dict exists $values l]} {
             fail "$where: no l in '[excerpt $line]'"
+        }
+        if {$kind eq "capacitor"} {
+            if {![dict exists $values w]} {
+                fail "$where: no w in '[excerpt $line]'"
+            }
+            set width [expr {[lindex [dict get $values w] 1] - 2 * $plate_inset}]
+            set length [expr {[lindex [dict get $values l] 1] - 2 * $plate_inset}]
+            if {$width <= 0 || $length <= 0} {
+                fail "$where: a mim unit too small for its top plate in '[excerpt $line]'"
+            }
+            set overlap [expr {$count * $plate_overlap * $width * $length}]
+            set edge [expr {$count * $plate_edge * 2 * ($width + $length)}]
+            set pair [list $open {*}[lsort $terminals]]
+            if {![dict exists $shielded $pair]} {
+                dict set shielded $pair {0.0 0.0}
+            }
+            lassign [dict get $shielded $pair] overlap_sum edge_sum
+            dict set shielded $pair [list [expr {$overlap_sum + $overlap}] [expr {$edge_sum + $edge}]]
         }
         set ends [expr {$kind eq "resistor" ? [lsort [lrange $terminals 0 1]] : $terminals}]
         set key [list $open $letter [string tolower $model] $ends [lrange $terminals 2 end] $shape]
@@ -260,6 +290,34 @@ dict for {place terminals} $shorted {
     dict set groups $key $group
 }
 
+# metal4 over metal3 comes off the coupling between each pair of mim plates. Magic counts at least
+# the overlap, and the edge part depends on the metal3 around the unit, so the remainder is held
+# at zero.
+set couplings [dict create]
+foreach item $output {
+    lassign $item kind content
+    if {$kind eq "coupling"} {
+        dict lappend couplings [lindex $content 0] [lindex $content 1]
+    }
+}
+set corrected [dict create]
+dict for {pair shares} $shielded {
+    lassign $pair subcircuit top bottom
+    lassign $shares overlap edge
+    set found [expr {[dict exists $couplings $pair] ? [dict get $couplings $pair] : {}}]
+    if {[llength $found] == 0} {
+        fail "$path: no coupling between $top and $bottom in $subcircuit to take the mim plates' metal4 over metal3 from"
+    }
+    if {[llength $found] > 1} {
+        fail "$path: [llength $found] couplings between $top and $bottom in $subcircuit"
+    }
+    set value [expr {[lindex $found 0] * 1e15}]
+    if {$value < $overlap * (1.0 - 1e-6)} {
+        fail "$path: the coupling between $top and $bottom in $subcircuit is [format_value $value] fF, less than the [format_value $overlap] fF of metal4 over metal3 across their mim units"
+    }
+    dict set corrected $pair [expr {max(0.0, $value - $overlap - $edge)}]
+}
+
 # one line a group. mult must equal m, because the kit divides the mismatch draw by
 # sqrt(mult). Each finger gets the group's total over the count.
 set lines {}
@@ -267,6 +325,15 @@ foreach item $output {
     lassign $item kind content
     if {$kind eq "text"} {
         lappend lines $content
+        continue
+    }
+    if {$kind eq "coupling"} {
+        lassign $content pair value words original
+        if {[dict exists $corrected $pair]} {
+            lappend lines [join [list {*}[lrange $words 0 2] [format_value [dict get $corrected $pair]]f {*}[lrange $words 4 end]]]
+        } else {
+            lappend lines $original
+        }
         continue
     }
     set group [dict get $groups $content]

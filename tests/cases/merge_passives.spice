@@ -10,5 +10,5 @@ X3 bias tap bottom sky130_fd_pr__res_high_po_1p41 l=4.67
 X4 top bottom sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X5 top bottom sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X6 bottom top sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-C0 top bottom 2.5f
+C0 top bottom 250f
 .ends merge_passives
