@@ -322,9 +322,43 @@ Drawn core and extraction
 One device per finger
 ~~~~~~~~~~~~~~~~~~~~~
 
-signoff's own extraction of the OTA has 1,440 devices (682 lvt pfet fingers, 356 pfet, 324 lvt nfet, 40 resistor segments and 38 MIM units), against 19 lines in the schematic. With the three drawn cells written out that way, 200 ns of the rx deck at tt took 245 s of CPU against 13.4 s merged and 10.8 s on the schematic. tools/extract.tcl takes Magic's capacitance extraction (coupling included, no threshold, because Magic writes one capacitor a pair of nets and a 10 fF threshold dropped about half of the quad's wiring) and tools/merge.tcl merges parallel fingers, resistor segments and MIM units, which leaves the OTA at 35 lines with 12.4 pF of wiring capacitance. Merging the resistor segments and MIM units as well as the fingers took the OTA from 99 lines to 35.
+signoff's own extraction of the OTA has 1,440 devices (682 lvt pfet fingers, 356 pfet, 324 lvt nfet, 40 resistor segments and 38 MIM units), against 19 lines in the schematic. With the three drawn cells written out that way, 200 ns of the rx deck at tt took 245 s of CPU against 13.4 s merged and 10.8 s on the schematic. tools/extract.tcl takes Magic's capacitance extraction (coupling included, no threshold, because Magic writes one capacitor a pair of nets and a 10 fF threshold dropped about half of the quad's wiring) and tools/merge.tcl merges parallel fingers, resistor segments and MIM units, which leaves the OTA at 35 lines with 9.3 pF of wiring capacitance (``make extract`` at d0816e9). Merging the resistor segments and MIM units as well as the fingers took the OTA from 99 lines to 35.
 
-Magic writes drain and source in alternate order from finger to finger, so the merge keys a group on the pair in sorted order and swaps ad with as to match. It puts a node's whole diffusion on one finger (a quad dummy carried 15.2 um2 and 103.6 um), so every merged line carries the group's totals over the count. Every dummy finger draws a "device missing 1 terminal" warning from Magic, which is harmless for dummies and is listed in build/pex/CELL.log.
+Magic writes drain and source in alternate order from finger to finger, so the merge keys a group on the pair in sorted order and swaps ad with as to match. Every merged line carries the group's totals over the count. Every dummy finger draws a "device missing 1 terminal" warning from Magic, which is harmless for dummies and is listed in build/pex/CELL.log.
+
+Dummy junctions
+~~~~~~~~~~~~~~~
+
+Magic gives each finger its own share of the diffusion on its drain and source. A dummy whose drain and source are one net has a single terminal with a share, and ext2spice writes the node's whole diffusion again on the other (the drawn total, which the .ext file gives as the node's area) or zero once the node has been written. The merge takes a dummy's terminal that is at least as large as the rest of its node for that total and keeps only what the shares leave, so the node comes out at its drawn area. Before the fix every such node was counted about twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Drawn
+     - Merged before
+     - Merged now
+   * - OTA tail
+     - 1,809.6 um2
+     - 3,584.4 um2
+     - 1,809.6 um2
+   * - OTA cmtail
+     - 102.1 um2
+     - 199.9 um2
+     - 102.1 um2
+   * - quad vss (dummies only)
+     - 15.2 um2
+     - 22.8 um2
+     - 15.2 um2
+
+The perimeters follow the same pattern (tail 12,696 um, against 25,148 um before).
+
+MIM plates
+~~~~~~~~~~
+
+Magic's plane order puts capm outside metal3 and metal4, so its extraction counts the top plate's metal4 over the bottom plate's metal3 although capm shields it. A lone 30 um by 30 um unit extracted with the same settings gave 79.0 fF between its plates with capm and exactly the same with capm and its contact erased. In the OTA the 18 units between each output and its Miller node gave 1.486 pF (82.5 fF a unit). With the top plates' metal4 removed from the two MIM cells, 7.8 fF of wiring remained, so Magic counts 82.1 fF a unit in the arrays.
+
+The merge takes the kit's Magic coefficients for metal4 over metal3 (84.03 aF/um2 on the plate, which sits 0.195 um inside capm, and 70.52 aF/um along its edge), 82.03 fF for a 30 um unit, off the coupling between the two plate nets. The edge part depends on the metal3 around a unit, so a remainder below zero is held at zero. A coupling smaller than the overlap part alone stops the merge. The OTA's wiring fell from 12.43 to 9.32 pF. Each output keeps 9.2 fF to its Miller node, and the 81.1 fF from each output to cms across the sense units is held at zero.
 
 Schematic against extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

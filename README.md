@@ -67,7 +67,9 @@ Each drawn block has a configuration of its own (kind analog, the same four corn
 |---|---|---|---|---|
 | popmix_switch_quad | 373 um2, 135.8 fF of wiring | on-resistance of the worst switch | at most 35 ohm | 30.9 ohm at ss_hot (11.5 at ff_cold) |
 | popmix_lo_final | 278 um2, 84.5 fF of wiring | crossing voltage of lop and lon at 928 MHz | at most 1.0 V | 0.959 V at tt (0.667 at ss_cold) |
-| popmix_ota | 78,286 um2, 12.4 pF of wiring | common-mode loop margin with a fixed feedback network | at least 65 deg | 71.9 deg at ff_cold (81.6 best) |
+| popmix_ota | 78,286 um2, 9.3 pF of wiring | common-mode loop margin with a fixed feedback network | at least 65 deg | 71.9 deg at ff_cold (81.6 best) |
+
+The OTA's wiring is from `make extract` at d0816e9, after the merge stopped counting Magic's metal4 over metal3 across the MIM units (3.1 pF) and a dummy's repeat of its node's whole junction (the tail's 1,810 um2 had been counted twice). The run of 82bbc72 simulated the earlier extraction with 12.4 pF, and its rows stand as measured. At tt the two changes moved the differential loop's crossover from 3.53 to 3.70 MHz, the common-mode phase margin from 75.8 to 74.0 deg, the baseband bandwidth from 2.80 to 2.92 MHz and the noise figure estimate by less than 0.001 dB (`signoff sim` of loop, baseband and noise).
 
 In the chain bench cal_en came 2 us after a 1 us supply ramp, the search refreshed the trim DAC for 16 clocks and held each trial 8 clocks, and calibration finished 3.325 us after cal_en at every corner, with cal_sat low and the strobe stopped. The planted faults (tests/faults/) are a comparator with its inputs swapped at the top level, which must fail comparator_polarity; a CMFB with its sense polarity reversed in the OTA's schematic and drawing alike, which must fail startup; a half of one quad switch strapped to the wrong LO phase, which must fail LVS; bit 4 of the trim DAC given bit 5's current sources, which the model takes from the DAC bench and which must fail model_trim_sweep; and each trial bit of popmix_cal held one clock short, which must fail logic_bench. The run caught all five (four in popmix, the quad's layout fault in its own configuration). The stretch goal that is missed and the parts not built yet are listed in signoff/pending. Wire and contact resistance are not extracted, and the design notes record what a trial with them showed.
 
