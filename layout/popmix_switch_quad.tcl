@@ -132,23 +132,96 @@ foreach x $dummyX {
     rect metal1 $left [expr {$yb - 2.9}] $right [expr {$yb - 2.0}]
 }
 
-# rf at the left end and baseband at the right end, the rows joined on metal3
-set risers [list rfp 0.1 rfn 1.2 bbp [expr {$width - 2.0}] bbn [expr {$width - 0.9}]]
-foreach {net left} $risers {
-    set right [expr {$left + 0.8}]
-    set ya [trackY a $net]
-    set yb [trackY b $net]
-    rect metal3 $left [expr {$yb - $trackHalf}] $right [expr {$ya + $trackHalf}]
-    foreach y [list $ya $yb] {
-        rect via2 [expr {$left + 0.05}] [expr {$y - 0.34}] [expr {$right - 0.05}] [expr {$y + 0.34}]
+# rf and baseband risers on metal4 at the centre, ports between the rows
+set riserWidth 0.8
+set riserPitch 1.1
+set riserNets {bbp rfp rfn bbn}
+set k 0
+foreach net $riserNets {
+    set left [expr {$width / 2 + ($k - 1.5) * $riserPitch - $riserWidth / 2}]
+    dict set riserX $net [list $left [expr {$left + $riserWidth}]]
+    incr k
+}
+
+# pieces of [low, high] left after removing the given spans and a spacing around each
+proc pieces {low high spans spacing} {
+    set out [list [list $low $high]]
+    foreach span $spans {
+        lassign $span cutLow cutHigh
+        set cutLow [expr {$cutLow - $spacing}]
+        set cutHigh [expr {$cutHigh + $spacing}]
+        set next {}
+        foreach piece $out {
+            lassign $piece a b
+            if {$cutHigh <= $a || $cutLow >= $b} {
+                lappend next $piece
+                continue
+            }
+            if {$cutLow > $a} { lappend next [list $a $cutLow] }
+            if {$cutHigh < $b} { lappend next [list $cutHigh $b] }
+        }
+        set out $next
+    }
+    return $out
+}
+
+# a row of two-cut via boxes along a strap
+# the resistance extraction joins the layers at a single point of each via box, so a strap
+# needs many short boxes rather than one long one
+proc viaRow {via left right low high} {
+    set count [expr {int(floor(($right - $left - 0.68) / 0.96)) + 1}]
+    if {$count < 1} return
+    set start [expr {($left + $right) / 2 - 0.48 * ($count - 1) - 0.34}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + 0.96 * $k}]
+        rect $via $x $low [expr {$x + 0.68}] $high
     }
 }
 
-# ports
-foreach {net left} $risers {
-    set y [trackY a $net]
-    set pins($net) [list metal3 $left [expr {$y - $trackHalf}] [expr {$left + 0.8}] [expr {$y + $trackHalf}]]
+# track straps
+# metal3 stops short of each gate strip and metal4 of each riser of another net, and
+# the tracks below carry the current past the gaps
+set strapHalf 0.3375
+foreach row {a b} {
+    set gateSpans {}
+    foreach {partRow slot gate source drain} $parts {
+        if {$partRow ne $row} continue
+        set xc [slotX $slot]
+        set stripLeft [expr {[dict get $rowSide $row] > 0 ? $xc - 1.0 : $xc + 0.2}]
+        lappend gateSpans [list $stripLeft [expr {$stripLeft + 0.8}]]
+    }
+    foreach net [dict get $trackNets $row] {
+        set y [trackY $row $net]
+        set riserSpans {}
+        foreach other $riserNets {
+            if {abs([trackY $row $net]) < abs([trackY $row $other])} {
+                lappend riserSpans [dict get $riserX $other]
+            }
+        }
+        set low [expr {$y - $strapHalf}]
+        set high [expr {$y + $strapHalf}]
+        foreach piece [pieces 0.05 [expr {$width - 0.05}] $gateSpans 0.3] {
+            lassign $piece left right
+            rect metal3 $left $low $right $high
+            viaRow via2 [expr {$left + 0.05}] [expr {$right - 0.05}] [expr {$low + 0.05}] [expr {$high - 0.05}]
+        }
+        foreach piece [pieces 0.05 [expr {$width - 0.05}] $riserSpans 0.3] {
+            lassign $piece left right
+            rect metal4 $left $low $right $high
+            foreach under [pieces $left $right $gateSpans 0.3] {
+                lassign $under viaLeft viaRight
+                viaRow via3 [expr {$viaLeft + 0.05}] [expr {$viaRight - 0.05}] [expr {$low + 0.05}] [expr {$high - 0.05}]
+            }
+        }
+    }
 }
+foreach net $riserNets {
+    lassign [dict get $riserX $net] left right
+    rect metal4 $left [expr {[trackY b $net] - $strapHalf}] $right [expr {[trackY a $net] + $strapHalf}]
+    set pins($net) [list metal4 $left -0.4 $right 0.4]
+}
+
+# ports
 foreach net {lop lon} {
     lassign [dict get $busY $net] low high
     set pins($net) [list metal2 $busLeft $low [expr {$busLeft + 0.8}] $high]
