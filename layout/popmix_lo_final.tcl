@@ -16,19 +16,21 @@ proc columnVia {x track} {
 # devices, rings tied on their left and right sides
 set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 16 \
     guard 1 viagb 0 viagt 0 viagl 100 viagr 100]
-set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 4 \
+set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 6 \
     guard 1 viagb 0 viagt 0 viagl 100 viagr 100]
 
 # floorplan: the lop inverter above the lon inverter, mirrored about y = 0, with the
 # outputs leaving on the right at the heights of the switch quad's lo buses
 set rowY 4.4
 set pfetX 4.91
-set nfetX [expr {$pfetX + 4.41 + 1.0 + 1.53}]
-set right [expr {$nfetX + 2.9}]
+set nfetRing 2.01
+set nfetX [expr {$pfetX + 4.41 + 1.0 + $nfetRing}]
+set nfetEdge [expr {$nfetX + $nfetRing}]
+set right [expr {$nfetEdge + 1.37}]
 set busY {lop {0.15 0.95} lon {-0.95 -0.15}}
 
 # generator geometry per device: centre, fingers, gate pad edge off centre, ring side off centre
-set devices [list [list $pfetX 16 2.205 4.41] [list $nfetX 4 3.16 1.53]]
+set devices [list [list $pfetX 16 2.205 4.41] [list $nfetX 6 2.16 $nfetRing]]
 
 foreach {side input output} {1 phn lop -1 php lon} {
     set y [expr {$side * $rowY}]
@@ -40,10 +42,10 @@ foreach {side input output} {1 phn lop -1 php lon} {
     set outputTrack [list [expr {$y - $side * 1.85}] [expr {$y - $side * 0.1}]]
     set supplyTrack [list [expr {$y + $side * 0.1}] [expr {$y + $side * 1.85}]]
     lassign $outputTrack y1 y2
-    rect metal2 [expr {$pfetX - 4.0}] $y1 [expr {$nfetX + 2.8}] $y2
+    rect metal2 [expr {$pfetX - 4.0}] $y1 [expr {$nfetEdge + 1.27}] $y2
     lassign $supplyTrack y1 y2
     rect metal2 [expr {$pfetX - 4.6}] $y1 [expr {$pfetX + 4.6}] $y2
-    rect metal2 [expr {$nfetX - 1.75}] $y1 [expr {$nfetX + 1.9}] $y2
+    rect metal2 [expr {$nfetX - $nfetRing - 0.22}] $y1 [expr {$nfetEdge + 0.37}] $y2
 
     # sources and ring sides to the supply, drains to the output
     foreach device $devices {
@@ -58,8 +60,8 @@ foreach {side input output} {1 phn lop -1 php lon} {
 
     # output down to its bus
     lassign [dict get $busY $output] low high
-    rect metal2 [expr {$nfetX + 2.0}] [expr {$side > 0 ? $low : $high}] [expr {$nfetX + 2.8}] [lindex $outputTrack 1]
-    rect metal2 [expr {$nfetX + 2.0}] $low $right $high
+    rect metal2 [expr {$nfetEdge + 0.47}] [expr {$side > 0 ? $low : $high}] [expr {$nfetEdge + 1.27}] [lindex $outputTrack 1]
+    rect metal2 [expr {$nfetEdge + 0.47}] $low $right $high
     set pins($output) [list metal2 [expr {$right - 0.8}] $low $right $high]
 
     # gate straps on both sides of each device, joined by a metal3 strip over its centre
@@ -88,7 +90,7 @@ foreach {side input output} {1 phn lop -1 php lon} {
 }
 
 # supply risers on metal3 over the ring sides, joining the two inverters
-set risers [list vdd [expr {$pfetX - 4.6}] vss [expr {$nfetX + 1.1}]]
+set risers [list vdd [expr {$pfetX - 4.6}] vss [expr {$nfetEdge - 0.43}]]
 foreach {net x1} $risers {
     set x2 [expr {$x1 + 0.8}]
     rect metal3 $x1 [expr {-$rowY - 1.85}] $x2 [expr {$rowY + 1.85}]
