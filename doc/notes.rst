@@ -407,10 +407,61 @@ Each binding row at its worst corner on the schematic of every block (``signoff 
 
 The extracted quad has less switch resistance than the schematic's estimate (30.9 against 32.9 ohm at ss_hot), which raises the gain and lowers S11. The drawn LO path's wiring and junctions cost the power, and the OTA's wiring the bandwidth and the differential margin at ss_cold.
 
-Resistance left out
-~~~~~~~~~~~~~~~~~~~
+Wire resistance in the drawn quad and final inverters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extraction is capacitance only, as the architecture (Model and layout) asks. A trial with resistance (parasitics rc in scratch copies of the drawn blocks' configurations) gave 28.5, 32.4, 39.3 and 19.8 ohm of switch resistance at tt, ss_cold, ss_hot and ff_cold against the quad's 35 ohm row, about 4 ohm of it from the diffusion contacts (185 ohm each, 11 a column) and 4 ohm from the metal2 tracks. The final inverters crossed at 1.033, 0.749, 1.019 and 0.954 V against their 1.0 V row, with 69 to 86 ps edges, most likely from the nfet's 6 um fingers contacted at one end. Magic's resistance network there held branches of megohms and gave lop and lon different values although they are drawn as mirror images, so these figures are indicative. Nothing was changed for them.
+The quad and the final inverters are judged in their own configurations on signoff's own extraction with parasitics rc. Their ``extracted`` keys were dropped, because a project's own netlist is simulated as it stands and would leave the resistance out. The receiver configuration keeps the merged capacitance extraction.
+
+In the first quad, rf entered at one end of the metal2 tracks and baseband left at the other, so every switch current ran the whole 24 um track. The rf and baseband nets now rise on metal4 at the centre of the quad, with their ports between the rows. Each track carries metal3 and metal4 straps, metal3 broken at every gate strip and metal4 at every riser of another net. Magic's resistance extraction joins two layers at a single point of each via box, so one long via box along a strap gained little, and the straps use two-cut boxes on a 0.96 um pitch. The wiring now adds at most 7.35 ohm to a switch, against 8.35 ohm before.
+
+About 5 ohm of that is in the devices and cannot be reduced by wiring at this switch size. It comes from the diffusion contacts (185 ohm each, 11 on a 4 um column), the local interconnect, and the metal1 and via1 of each column. Rsw with resistance therefore stays above the 35 ohm row at ss_hot. Meeting it needs wider switches or more source and drain columns, which would change the schematic and the receiver's figures, so it is left open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rsw without resistance
+     - Rsw with resistance
+     - Added by the wiring
+   * - tt
+     - 20.21 ohm
+     - 27.54 ohm
+     - 7.33 ohm
+   * - ss_cold
+     - 24.06 ohm
+     - 31.41 ohm
+     - 7.34 ohm
+   * - ss_hot
+     - 30.95 ohm
+     - 38.29 ohm
+     - 7.35 ohm
+   * - ff_cold
+     - 11.50 ohm
+     - 18.81 ohm
+     - 7.31 ohm
+
+The final nfets had 6 um fingers (nf 4), each gate contacted at one end only because fingers of l 0.15 um alternate their gate contacts between top and bottom. They are now 4 um fingers (nf 6), which halves the gate resistance seen from the strap in the extraction (about 150 against 300 ohm), and the lo crossing with resistance falls from 1.033 to 0.979 V at tt. Fingers of 3 um (nf 8) gave 0.981 V with resistance but 1.002 V on the schematic at tt, because the narrower fingers are weaker in the models, so they were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lo crossing without resistance
+     - lo crossing with resistance
+   * - tt
+     - 0.968 V
+     - 0.979 V
+   * - ss_cold
+     - 0.672 V
+     - 0.694 V
+   * - ss_hot
+     - 0.969 V
+     - 0.976 V
+   * - ff_cold
+     - 0.886 V
+     - 0.911 V
+
+The figures with resistance come from ``signoff run signoff/popmix_switch_quad.toml`` and ``signoff run signoff/popmix_lo_final.toml`` of commit cf940b4. Those without come from ``signoff sim`` of copies of the same two configurations with parasitics c, on the same commit.
 
 Crossed corners
 ---------------
