@@ -5,19 +5,22 @@ load $cell
 source [file join [file dirname [info script]] common.tcl]
 
 # devices
-set part [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 8 \
+set fingerWidth 4.75
+set part [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $fingerWidth l 0.15 nf 8 \
     guard 1 viagb 0 viagt 0 viagl 0 viagr 0]
-set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 \
+set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $fingerWidth l 0.15 nf 2 \
     guard 1 viagb 100 viagt 100 viagl 0 viagr 0]
 
 # generator geometry: cells abut on their shared tap rings, columns 0.48 um apart,
-# gate pads from 2.16 um off centre
+# gate pads 0.16 um beyond the diffusion, ring metal1 band 0.9 um beyond it
 set partWidth 4.98
 set dummyWidth 2.1
-set padEdge 2.16
+set diffEdge [expr {$fingerWidth / 2}]
+set padEdge [expr {$diffEdge + 0.16}]
 
 # floorplan
-set rowY {a 4.4 b -4.4}
+set rowOffset [expr {$diffEdge + 2.4}]
+set rowY [list a $rowOffset b -$rowOffset]
 set rowSide {a 1 b -1}
 set width [expr {2 * $dummyWidth + 4 * $partWidth}]
 set dummyX [list [expr {$dummyWidth / 2}] [expr {$width - $dummyWidth / 2}]]
@@ -42,11 +45,13 @@ set parts {
 # source and drain tracks on metal2, outermost first
 # the baseband pair swaps between the rows so that both phases see the same coupling
 set trackNets {a {rfp rfn bbp bbn} b {rfp rfn bbn bbp}}
-set trackHalf 0.3875
+# 0.2 um apart, and kept on the 5 nm grid
+set trackPitch 1.15
+set trackHalf [expr {$trackPitch / 2 - 0.1}]
 proc trackY {row net} {
-    global rowY rowSide trackNets
+    global rowY rowSide trackNets trackPitch
     set k [lsearch [dict get $trackNets $row] $net]
-    return [expr {[dict get $rowY $row] + [dict get $rowSide $row] * (1.4625 - 0.975 * $k)}]
+    return [expr {[dict get $rowY $row] + [dict get $rowSide $row] * $trackPitch * (1.5 - $k)}]
 }
 
 # lo buses in the channel between the rows
@@ -82,8 +87,10 @@ foreach {row slot gate source drain} $parts {
     for {set c 0} {$c <= 8} {incr c} {
         set x [expr {$xc - 1.92 + 0.48 * $c}]
         set y [trackY $row [expr {$c % 2 ? $drain : $source}]]
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.3675}] [expr {$x + 0.16}] [expr {$y + 0.3675}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.3375}] [expr {$x + 0.13}] [expr {$y + 0.3375}]
+        set padHalf [expr {$trackHalf - 0.02}]
+        set cutHalf [expr {$trackHalf - 0.05}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - $padHalf}] [expr {$x + 0.16}] [expr {$y + $padHalf}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - $cutHalf}] [expr {$x + 0.13}] [expr {$y + $cutHalf}]
     }
 }
 
@@ -127,9 +134,9 @@ set yb [dict get $rowY b]
 foreach x $dummyX {
     set left [expr {$x - 1.025}]
     set right [expr {$x + 1.025}]
-    rect metal1 $left [expr {$ya + 2.0}] $right [expr {$ya + 2.9}]
-    rect metal1 $left [expr {$yb + 2.0}] $right [expr {$ya - 2.0}]
-    rect metal1 $left [expr {$yb - 2.9}] $right [expr {$yb - 2.0}]
+    rect metal1 $left [expr {$ya + $diffEdge}] $right [expr {$ya + $diffEdge + 0.9}]
+    rect metal1 $left [expr {$yb + $diffEdge}] $right [expr {$ya - $diffEdge}]
+    rect metal1 $left [expr {$yb - $diffEdge - 0.9}] $right [expr {$yb - $diffEdge}]
 }
 
 # rf and baseband risers on metal4 at the centre, ports between the rows
@@ -181,7 +188,7 @@ proc viaRow {via left right low high} {
 # track straps
 # metal3 stops short of each gate strip and metal4 of each riser of another net, and
 # the tracks below carry the current past the gaps
-set strapHalf 0.3375
+set strapHalf [expr {$trackHalf - 0.05}]
 foreach row {a b} {
     set gateSpans {}
     foreach {partRow slot gate source drain} $parts {
