@@ -19,18 +19,18 @@ rphn sn phn {rsrc}
 xdut php phn lop lon vdd 0 popmix_lo_final
 
 * two switch gates on each phase, channels held at the baseband common mode
-xlop1 mid lop mid 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 m=1 mult=1
-xlop2 mid lop mid 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 m=1 mult=1
-xlon1 mid lon mid 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 m=1 mult=1
-xlon2 mid lon mid 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 m=1 mult=1
+xlop1 mid lop mid 0 sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=16 ad=11.02 as=12.3975 pd=80.64 ps=90.72 nrd=0.00382 nrs=0.00382 sa=0 sb=0 sd=0 m=1 mult=1
+xlop2 mid lop mid 0 sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=16 ad=11.02 as=12.3975 pd=80.64 ps=90.72 nrd=0.00382 nrs=0.00382 sa=0 sb=0 sd=0 m=1 mult=1
+xlon1 mid lon mid 0 sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=16 ad=11.02 as=12.3975 pd=80.64 ps=90.72 nrd=0.00382 nrs=0.00382 sa=0 sb=0 sd=0 m=1 mult=1
+xlon2 mid lon mid 0 sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=16 ad=11.02 as=12.3975 pd=80.64 ps=90.72 nrd=0.00382 nrs=0.00382 sa=0 sb=0 sd=0 m=1 mult=1
 
 * gate wiring of the drawn switch quad, from its extraction: to vss, to the rf and
 * baseband nets (lumped at mid) and between the phases
-clop lop 0 9.1f
-clon lon 0 9.1f
-clopmid lop mid 11.3f
-clonmid lon mid 11.3f
-clolo lop lon 4.4f
+clop lop 0 9.3f
+clon lon 0 9.2f
+clopmid lop mid 16.9f
+clonmid lon mid 17.3f
+clolo lop lon 4.3f
 
 .control
 save v(lop) v(lon)

@@ -2,7 +2,7 @@
 .subckt popmix_lo_final php phn lop lon vdd vss
 
 * lop follows php, so it is driven from phn
-* w 24/64 u: 60 ps edges into two 64 u switch gates and 25 fF of wire
+* w 24/64 u: 82 ps edges at tt into two 76 u switch gates and 31 fF of quad wiring, with wire resistance
 * p/n ratio 2.7: lop and lon cross under 1 V at every corner
 * nf 6 n: 4 u fingers, each gate contacted at one end, 6 u ones crossed at 1.03 V with wire resistance
 xm1 lop phn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 m=1 mult=1
