@@ -446,9 +446,9 @@ Wire resistance in the drawn quad and final inverters
 
 The quad and the final inverters are judged in their own configurations on signoff's own extraction with parasitics rc. Their ``extracted`` keys were dropped, because a project's own netlist is simulated as it stands and would leave the resistance out. The receiver configuration keeps the merged capacitance extraction.
 
-In the first quad, rf entered at one end of the metal2 tracks and baseband left at the other, so every switch current ran the whole 24 um track. The rf and baseband nets now rise on metal4 at the centre of the quad, with their ports between the rows. Each track carries metal3 and metal4 straps, metal3 broken at every gate strip and metal4 at every riser of another net. Magic's resistance extraction joins two layers at a single point of each via box, so one long via box along a strap gained little, and the straps use two-cut boxes on a 0.96 um pitch. The wiring now adds at most 7.35 ohm to a switch, against 8.35 ohm before.
+In the first quad, rf entered at one end of the metal2 tracks and baseband left at the other, so every switch current ran the whole 24 um track. The rf and baseband nets now rise on metal4 at the centre of the quad, with their ports between the rows. Each track carries metal3 and metal4 straps, metal3 broken at every gate strip and metal4 at every riser of another net. Magic's resistance extraction joins two layers at a single point of each via box, so one long via box along a strap gained little, and the straps use two-cut boxes on a 0.96 um pitch. With 64 um switches the wiring then added at most 7.35 ohm to a switch, against 8.35 ohm before, and Rsw with resistance was still 38.29 ohm at ss_hot (30.95 ohm without).
 
-About 5 ohm of that is in the devices and cannot be reduced by wiring at this switch size. It comes from the diffusion contacts (185 ohm each, 11 on a 4 um column), the local interconnect, and the metal1 and via1 of each column. Rsw with resistance therefore stays above the 35 ohm row at ss_hot. Meeting it needs wider switches or more source and drain columns, which would change the schematic and the receiver's figures, so it is left open.
+About 5 ohm of those 7.35 ohm is in the devices and cannot be reduced by wiring. It comes from the diffusion contacts (185 ohm each, 11 on a 4 um column), the local interconnect, and the metal1 and via1 of each column, and only taller columns reduce it. The switches were therefore widened to 76 um, still nf 16 but with 4.75 um fingers (14 contacts on a column), which keeps the common-centroid order, the dummies and the centre feed. The source and drain tracks, their via1 pads and the straps are spread over the taller rows on a 1.15 um pitch (0.975 um before) and widened by the same amount. Rsw with resistance is now 32.49 ohm at ss_hot, 7% under the 35 ohm row, and the wiring adds at most 6.86 ohm to a switch.
 
 .. list-table::
    :header-rows: 1
@@ -458,23 +458,25 @@ About 5 ohm of that is in the devices and cannot be reduced by wiring at this sw
      - Rsw with resistance
      - Added by the wiring
    * - tt
-     - 20.21 ohm
-     - 27.54 ohm
-     - 7.33 ohm
+     - 16.79 ohm
+     - 23.61 ohm
+     - 6.82 ohm
    * - ss_cold
-     - 24.06 ohm
-     - 31.41 ohm
-     - 7.34 ohm
+     - 19.99 ohm
+     - 26.83 ohm
+     - 6.84 ohm
    * - ss_hot
-     - 30.95 ohm
-     - 38.29 ohm
-     - 7.35 ohm
+     - 25.63 ohm
+     - 32.49 ohm
+     - 6.86 ohm
    * - ff_cold
-     - 11.50 ohm
-     - 18.81 ohm
-     - 7.31 ohm
+     - 9.50 ohm
+     - 16.28 ohm
+     - 6.78 ohm
 
-The final nfets had 6 um fingers (nf 4), each gate contacted at one end only because fingers of l 0.15 um alternate their gate contacts between top and bottom. They are now 4 um fingers (nf 6), which halves the gate resistance seen from the strap in the extraction (about 150 against 300 ohm), and the lo crossing with resistance falls from 1.033 to 0.979 V at tt. Fingers of 3 um (nf 8) gave 0.981 V with resistance but 1.002 V on the schematic at tt, because the narrower fingers are weaker in the models, so they were not kept.
+The final nfets had 6 um fingers (nf 4), each gate contacted at one end only because fingers of l 0.15 um alternate their gate contacts between top and bottom. They are now 4 um fingers (nf 6), which halves the gate resistance seen from the strap in the extraction (about 150 against 300 ohm), and with 64 um switch gates the lo crossing with resistance fell from 1.033 to 0.979 V at tt. Fingers of 3 um (nf 8) gave 0.981 V with resistance but 1.002 V on the schematic at tt, because the narrower fingers are weaker in the models, so they were not kept.
+
+The lo_final bench loads each phase with two switch gates and the gate wiring of the drawn quad, lumped from the quad's capacitance extraction. With the 76 um gates and the wider quad's wiring (about 31 fF a phase), the final inverters keep their sizes. The crossing with resistance rose by at most 0.010 V and stays under the 1.0 V row at every corner, and the slowest edge at tt is 82 ps with resistance (70 ps without).
 
 .. list-table::
    :header-rows: 1
@@ -483,19 +485,55 @@ The final nfets had 6 um fingers (nf 4), each gate contacted at one end only bec
      - lo crossing without resistance
      - lo crossing with resistance
    * - tt
-     - 0.968 V
-     - 0.979 V
+     - 0.972 V
+     - 0.981 V
    * - ss_cold
-     - 0.672 V
-     - 0.694 V
+     - 0.685 V
+     - 0.704 V
    * - ss_hot
-     - 0.969 V
+     - 0.971 V
      - 0.976 V
    * - ff_cold
-     - 0.886 V
-     - 0.911 V
+     - 0.895 V
+     - 0.917 V
 
-The figures with resistance come from ``signoff run signoff/popmix_switch_quad.toml`` and ``signoff run signoff/popmix_lo_final.toml`` of commit cf940b4. Those without come from ``signoff sim`` of copies of the same two configurations with parasitics c, on the same commit.
+On the receiver, which simulates the merged capacitance extraction, the wider switches raise the power at tt and 928 MHz from 10.53 to 10.69 mW, which stays under 10.8 mW, 10% below the 12 mW row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - gain
+     - S11
+     - power
+     - noise figure
+   * - rx, tt, 902 MHz
+     - 28.92 dB
+     - -23.22 dB
+     - 10.61 mW
+     -
+   * - rx, tt, 915 MHz
+     - 28.91 dB
+     - -23.26 dB
+     - 10.65 mW
+     -
+   * - rx, tt, 928 MHz
+     - 28.89 dB
+     - -23.31 dB
+     - 10.69 mW
+     -
+   * - rx, ff_cold, 915 MHz
+     - 31.69 dB
+     - -11.50 dB
+     - 11.34 mW
+     -
+   * - noise, ss_hot
+     -
+     -
+     -
+     - 8.13 dB
+
+The figures with resistance come from ``signoff run signoff/popmix_switch_quad.toml`` and ``signoff run signoff/popmix_lo_final.toml`` of commit 24696cd. Those without come from ``signoff sim`` of copies of the same two configurations with parasitics c, and the receiver's from ``signoff sim signoff/popmix.toml`` of rx, lo and noise after ``make extract``, on the same commit.
 
 Crossed corners
 ---------------
@@ -607,11 +645,11 @@ The architecture's first-cut targets are met where the table below does not list
      - 7.07 dB estimate, extracted core
      - The OTA term (2.7 of F = 5.2) follows from the e_n above. 200 ohm of load degeneration gained 0.1 dB but moved the output common mode 9.7 mV at ss_hot.
    * - LO chain and final 2.0 mW
-     - 2.59 mW at 928 MHz, tt, with the final inverters and the quad extracted (lo bench)
-     - The drawn quad and final inverters added 0.29 mW of wiring and junction load. Halving the cross-coupled inverters saved 0.05 mW. A smaller final stage saved 0.15 mW on the schematic but gave 62 to 66 ps edges.
+     - 2.74 mW at 915 MHz, tt, with the final inverters and the 76 um quad extracted (lo bench)
+     - The drawn quad and final inverters added 0.29 mW of wiring and junction load, and widening the switches to 76 um about 0.15 mW more. Halving the cross-coupled inverters saved 0.05 mW. A smaller final stage saved 0.15 mW on the schematic but gave 62 to 66 ps edges.
    * - LO edges under 60 ps into the quad gates
-     - 62.7 ps at tt in the whole LO path, 64 to 74 ps from the final inverters alone over the corners (extracted)
-     - The wiring of the drawn quad and inverters slowed the 59 ps of the schematic. The crossing row of the final inverters is met.
+     - 68.7 ps at tt in the whole LO path, 64 to 81 ps from the final inverters alone over the corners (extracted, 75 to 93 ps with wire resistance)
+     - The wiring of the drawn quad and inverters and the 76 um switch gates slowed the 59 ps of the schematic. The crossing row of the final inverters is met.
    * - LO crossing at or below about 1.0 V
      - 0.96 V at tt and ss_hot on the extracted final inverters, 1.08 V in one of 12 mismatch samples on the schematic
      - Lowering it further costs duty at ss_cold, which is 48.8%.
