@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 DRAWN := popmix_switch_quad popmix_lo_final popmix_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl gates rx budget layout extract pictures model-args model-records test test-tools test-merge test-gates test-logic test-logic-routed check-model-args signoff pending clean
+.PHONY: all rtl gates rx budget layout extract pictures model-args model-records linearity test test-tools test-merge test-gates test-logic test-logic-routed check-model-args signoff pending clean
 
 all: rtl rx
 
@@ -136,6 +136,10 @@ check-model-args:
 # records too long for CI, on the model with its typical parameters, written to doc/model_records.rst
 model-records:
 	tclsh tools/model_records.tcl
+
+# transistor compression, two-tone and blocker sweeps at tt and ss_hot, written to doc/linearity_records.rst
+linearity: rtl gates layout extract
+	tclsh tools/linearity.tcl -corners "tt ss_hot" -jobs $(JOBS)
 
 pending:
 	@echo "signoff/pending:"

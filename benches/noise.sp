@@ -19,8 +19,13 @@ vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
 rsp sp ap 25 temp=-10.15
 rsn sn an 25 temp=-10.15
-csp ap rfp 318n
-csn an rfn 318n
+csp ap wp 318n
+csn an wn 318n
+
+* wiring and contact resistance of the conducting switch on each side, which the capacitance-only
+* extraction leaves out: the drawn quad's rsw with parasitics rc less that with c, worst corner (ss_hot)
+rwp wp rfp 6.86
+rwn wn rfn 6.86
 
 * trim at mid-code, comparator clock low
 vt5 trim5 0 {vdd}

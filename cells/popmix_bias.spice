@@ -6,7 +6,7 @@
 * l 2 u: long for matching and output resistance
 xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 m=5 mult=5
 xm2 iota ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.0604 nrs=0.0604 sa=0 sb=0 sd=0 m=5 mult=5
-* w 6.3 u: 12.8 u a a unit, 25.6 u a for the trim dac
+* w 6.3 u: 12.6 u a a unit, 25.2 u a for the trim dac
 xm3 itrim ibias vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18 nrd=0.046 nrs=0.046 sa=0 sb=0 sd=0 m=2 mult=2
 
 * vcm divider, 5 of 18 equal units from vss, 20 u a

@@ -1,10 +1,10 @@
 * popmix_trim_dac
 .subckt popmix_trim_dac trim0 trim1 trim2 trim3 trim4 trim5 refresh bbp bbn itrim vdd vss
 
-* references, 16 units of 1.6 u a on each side
+* references, 16 units of 1.575 u a on each side
 * unit p w 2 u l 6 u: vov near 0.4 V and a large gate for low noise current
 xm1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=16 mult=16
-* 25.6 u a on each side slews the filter capacitors within the power-on delay
+* 25.2 u a on each side slews the filter capacitors within the power-on delay
 xm2 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=16 mult=16
 * unit n w 0.7 u l 6 u: vov near 0.35 V, saturated down to 0.45 V on bbp and bbn
 xm3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 m=16 mult=16

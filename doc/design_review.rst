@@ -257,3 +257,28 @@ The receiver as built, with every row met on the extracted core, was read again 
      - medium
      - chain runs popmix_cal synthesised into native XSPICE gates at the usual tolerance, the DAC fault reruns the short trim_sweep bench, and rx reads its tone from 0.3 to 1.3 us after a check at ss_hot.
      - test-gates (equivalence with the RTL, ngspice against Icarus), function and function_typical, model_trim_sweep; the CI time in the README.
+   * - 38
+     - The model's IIP3 was about 3 dB optimistic. Its third-order term came from a static sweep, kept to the cubic, while the products are made inside the OTA loop whose gain falls to about 4 at 1 MHz, and its two-tone levels lay where the transistors clip.
+     - high
+     - The model bench takes the third-order behaviour and an output limit from an on-state two-tone at the IF on transistors at the same corner, and runs its own two tones below compression with the slope checked.
+     - model_iip3_agreement at four corners; the stretch iip3 row reads the corrected model.
+   * - 39
+     - With wire and contact resistance the quad's switches reached 39.3 ohm at ss_hot against their 35 ohm row, and the final inverters crossed at 1.033 V at tt against 1.0 V. About 5 ohm a switch sits in the diffusion contacts and local interconnect of each column.
+     - medium
+     - The quad is fed from its centre with metal3 and metal4 straps and its switches are 76 um wide (4.75 um fingers). The final nfets have 4 um fingers. Both blocks are judged with parasitics rc in their own configurations, and the noise estimate adds the wires' 6.86 ohm to each conducting switch.
+     - switch_resistance and lo_crossing with rc at four corners; noise_figure.
+   * - 40
+     - The merged extraction counted a node's junction twice where a dummy repeats the node's whole diffusion (the OTA's tail at 3,584 um2 against 1,810 drawn), and tests/merge.test expected the double count.
+     - medium
+     - The merge keeps a dummy's repeat only for what the fingers' shares leave.
+     - tests/merge.test cases 1.3, 1.7, 1.12 and 1.13.
+   * - 41
+     - The extraction kept Magic's metal4 over metal3 coupling across each MIM unit (about 82 fF a unit), which the plate shields: 1.49 pF from each OTA output to its Miller node and 3.1 pF of the OTA's wiring.
+     - medium
+     - The merge takes the kit's metal4 over metal3 coefficients for each unit's plate off the coupling between the two plate nets, and stops where that coupling is missing or too small.
+     - tests/merge.test cases 1.14, 2.9 and 2.10.
+   * - 42
+     - Compression, two-tone linearity and blockers were never run on transistors, and a -10 dBm blocker 20 MHz above the LO took 3.7 dB off the wanted gain at tt, with 121 mV of blocker across the OTA inputs.
+     - high
+     - Transistor benches for the two-tone and the blocker, sweeps at tt and ss_hot in `make linearity`, and a blocker row at tt. Three attempts each to raise the IIP3 and the blocker point are recorded in the design notes (Linearity and blockers). None keeps the power and the LO-static margin, so both stay open.
+     - blocker_desensitisation at tt and the linearity records, both listed in signoff/pending while unmet.

@@ -621,6 +621,108 @@ The shortest benches were run once outside CI at six crossings of the specificat
      - 0.195
      - 23.96 (code error 0.84 and 0.16 LSB)
 
+Linearity and blockers
+----------------------
+
+The figures in this section come from private runs on the schematic (every block as drawn in cells/, no extraction) unless a run is named, made while the causes were looked for. The records of the extracted core at tt and ss_hot are in Linearity records, from ``make linearity``.
+
+Where the in-band third-order products arise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An on-state two-tone at the IF (LO static with lo_in_p high, the port DC coupled at 0.5 V through 25 ohm a side, tones at 1.0 and 1.2 MHz, a 5 us window on a 2 ns grid) gives the IIP3 below at -40 dBm a tone. The products rise 2.7 and 3.0 dB/dB between -45, -40 and -35 dBm and 4.0 dB/dB above, where the outputs start to compress. A window that kept its last point added a floor of 3e-5 V in every bin, which read as a slope of 1.4 at low levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On-state IIP3 dBm
+     - Mixing IIP3 dBm at -30 dBm a tone
+   * - tt
+     - -4.43
+     - -0.72
+   * - ss_cold
+     - -2.81
+     -
+   * - ss_hot
+     - -3.80
+     -
+   * - ff_cold
+     - -5.67
+     - -1.98
+
+The mixing run (two tones 1.0 and 1.2 MHz above a 915 MHz LO, 5 us window, 50 ps steps) took 989 s of CPU at tt and 1,254 s at ff_cold. Its IIP3 stands 3.7 dB above the on-state figure at both corners, which is the difference of the two gains from the source emf (25.8 dB on-state, 22.1 dB mixing at tt), so the products are set by the output level.
+
+The products did not follow the loop gain at the IF. Halving and quartering the Miller capacitors raised the OTA's gain at 1 MHz by 1.9 and 3.7 times (the fundamental across the OTA inputs fell by that much), and the on-state IIP3 rose only 0.6 and 0.8 dB. Ideal feedback resistors, feedback capacitors, Miller capacitors, nulling resistors, sense resistors and output current sources changed it by less than 0.1 dB, an ideal 22 ohm in place of each switch by 0.6 dB, and the output devices at half and a quarter of their width, at twice their length or with the standard threshold by -0.5 dB or less. Only the output stage's current moved it: 50% more current gave 3.0 dB at tt and 4.4 dB at ff_cold. The products are set by the signal current that the class-A output stage delivers into the feedback resistors (i = v_in / r_mix whatever Rf is, so 30% less Rf gave 0.1 dB) against its 0.47 mA bias.
+
+IIP3 attempts
+~~~~~~~~~~~~~
+
+The stretch row asks 0 dBm of in-band IIP3 at every corner. On the schematic the mixing IIP3 is -0.72 dBm at tt and -1.98 dBm at ff_cold, so about 2.5 dB is needed at ff_cold.
+
+1. Loop gain at the IF. The Miller capacitors at 16.5 and 8.3 pF gave -3.82 and -3.63 dBm on-state at tt against -4.43 (0.6 and 0.8 dB). The loop gain is not the lever, because the products stay near the same value across the OTA inputs when the gain rises.
+2. Output stage current. xm3 and xm4 at 15 units in place of 10 gave -1.38 dBm on-state at tt and -1.25 at ff_cold, about +2.3 dBm mixing at both. It costs 0.85 mW, which takes the power at tt from 10.5 to about 11.4 mW, within 5% of the 12 mW limit. Halving the common-mode amplifier's tail to pay for it upset the 7.5 to 1 ratio between its diodes and the first-stage loads, and the outputs left their common mode at ss_hot and tt.
+3. Class-AB output. The output pfets' gates were AC coupled to the first-stage outputs of their own side (4 pF) and biased from the mirror gate through 1 Mohm, so that both output devices drive the load. At tt this gave -0.39 dBm on-state at no cost in power. At ff_cold ngspice found no operating point and fell back to a transient one, and the coupled gates' 4 us time constant would keep the outputs off their common mode for longer than the start-up row's 2 us.
+
+None was adopted. The IIP3 stays in signoff/pending with its figure from the two_tone bench. A class-AB output stage with a DC-coupled bias (a floating current source between the output gates) is the next step. It needs a redrawn OTA and a start-up check of its own.
+
+Blockers
+~~~~~~~~
+
+With a -10 dBm blocker 20 MHz above the LO and the wanted tone at -40 dBm, the wanted output at tt fell from 78.8 to 51.7 mV (3.7 dB). The blocker stood at 121 mV peak across the OTA inputs, 0.52 V across the first-stage outputs and 0.17 V at the outputs, so the loss arises in the OTA's first stage, ahead of the output swing. C_BB of 20 pF a side with the source and switch resistance puts the baseband pole near 170 MHz, and the OTA's loop gain is below one at 20 MHz, so nothing shunts the blocker at the OTA inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, schematic, 915 MHz
+     - Corner
+     - Loss at -10 dBm, dB
+     - Blocker at the OTA inputs, mV
+   * - none
+     - tt
+     - 3.66
+     - 121
+   * - C_BB 100 pF a side
+     - tt
+     - 3.07
+     - 104
+   * - output stage current 1.5 times
+     - tt
+     - 1.98
+     - 107
+   * - C_BB 230 pF a side
+     - tt
+     - 1.50
+     - 67
+   * - 240 pF across bbp and bbn
+     - tt
+     - 0.83
+     - 39
+   * - 240 pF across bbp and bbn
+     - ss_cold
+     - 0.67
+     - 33
+   * - 240 pF across bbp and bbn
+     - ss_hot
+     - 0.36
+     - 29
+   * - 240 pF across bbp and bbn
+     - ff_cold
+     - 1.80
+     - 54
+
+The first four losses are taken against the unchanged circuit without the blocker, and the 240 pF rows against a run of their own without it. A capacitor across the pair acts on the differential blocker with a quarter of the area of two capacitors to vss. Each run took 255 to 515 s of CPU.
+
+Blocker attempts
+~~~~~~~~~~~~~~~~
+
+The target is a 1 dB desensitisation point of at least -10 dBm at 20 MHz at every corner, without taking any binding row's margin below 5 deg. The binding row is loop_phase_margin_lo_static (55 deg, 74.7 deg or more before). With the LO stopped and the port coupled through 100 pF, the OTA inputs see only capacitance, so the capacitance across them and Rf make a pole near 300 kHz that the Rf Cf zero at 18.7 MHz comes too late to cancel. The figures below are from `signoff sim` of loop_static on the extracted core with scratch copies of the baseband cell.
+
+1. 240 pF across the pair (132 units): 32.2 deg at ss_hot and 31.4 deg at tt. The same capacitor met the blocker point at tt, ss_cold and ss_hot and missed it at ff_cold (1.80 dB).
+2. 240 pF with more feedback capacitance and a faster OTA: Cf of 17 pF a side gave 44.6 deg at ss_hot and a bandwidth of 2.50 MHz. With the Miller capacitors at 22 pF as well, 47.1 deg at ss_hot and 46.3 deg at ff_cold (schematic OTA), and at 16.5 pF with Cf of 13.6 pF, 43.3 and 42.4 deg. 10 ohm in series with the capacitor gave 35.0 deg.
+3. Less capacitance: 40, 60 and 90 pF across the pair gave 55.8, 50.4 and 44.6 deg at ff_cold, and 120 pF with Cf of 17 pF gave 57.3 deg and 2.28 MHz of bandwidth at ss_hot. 40 pF already takes the margin below 5 deg.
+
+None was adopted. A larger capacitor needs an OTA whose crossover stays above the Rf Cf zero with several hundred pF at its inputs, at a bandwidth that keeps the baseband row, or more output current, which gave back 1.7 of the 3.7 dB in the runs above. The blocker row of the project's own stays in signoff/pending with its figure.
+
 First-cut targets not met
 -------------------------
 
