@@ -10,8 +10,9 @@ xr2 bbn outp vss sky130_fd_pr__res_high_po w=2.85 l=7.5 m=1 mult=1
 xc1 bbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 mult=11
 xc2 bbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 mult=11
 
-* feedback capacitors, 8.5 pF across each rf
-* without them the loop keeps near 40 deg while the lo is stopped and the port is ac coupled
-xc3 bbp outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5 mult=5
-xc4 bbn outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5 mult=5
+* feedback capacitors, 5.8 pF across each rf
+* without them the loop keeps near 40 deg while the lo is stopped and the port is ac coupled.
+* 8.5 pF left 2.17 MHz of bandwidth at ss_hot with the 76 um switches
+xc3 bbp outn sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=3 mult=3
+xc4 bbn outp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=3 mult=3
 .ends popmix_baseband
