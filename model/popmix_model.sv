@@ -40,9 +40,10 @@ module popmix_model (
     real cmp_offset;
     real cmp_delay_ns;
 
-    // noise at the thevenin source, third-order term at the output
+    // noise at the thevenin source, third-order term and limit at the output
     real noise_density;
     real k3;
+    real v_limit;
     int  seed;
 
     real noise_gain;
@@ -75,6 +76,7 @@ module popmix_model (
         cmp_delay_ns  = argument("cmp_delay_ns");
         noise_density = argument("noise_density");
         k3            = argument("k3");
+        v_limit       = argument("v_limit");
         seed          = int'(argument("seed"));
         noise_gain    = (1.0 + rf_diff / r_mix) / (1.0 + (1.0 + rf_diff / r_mix) / a0);
     end
@@ -126,6 +128,10 @@ module popmix_model (
         lag_one = a1 + b1 * vx;
         linear = a3 + b3 * vx;
         vout = linear + k3 * linear * linear * linear;
+        if (vout > v_limit)
+            vout = v_limit;
+        else if (vout < -v_limit)
+            vout = -v_limit;
         vport = q_port * emf + RA * (k_mix / r_mix) * vx;
     end
 

@@ -181,10 +181,19 @@ module popmix_model_bench;
         if (mode == "gain") begin
             gain_run();
         end else if (mode == "two_tone") begin
-            real low, high;
+            real low, high, r_on;
             if (!$value$plusargs("low_dbm=%f", low) || !$value$plusargs("high_dbm=%f", high)) begin
                 $display("popmix_model_bench: two_tone needs +low_dbm and +high_dbm");
                 $finish(1);
+            end
+            // the transistor two-tone that the model is compared with has no noise
+            if ($test$plusargs("noiseless"))
+                model.noise_density = 0.0;
+
+            // on-state network: the emf behind the source and one switch pair, as in model_two_tone.sp
+            if ($value$plusargs("r_on=%f", r_on)) begin
+                model.k_mix = 1.0;
+                model.r_mix = r_on;
             end
             two_tone_run(low, "low");
             two_tone_run(high, "high");

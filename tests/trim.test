@@ -275,9 +275,10 @@ test trim-7.10 {ngspice error} -body {
 } -returnCodes error -errorCode TRIM -match glob -result {ngspice reported 'Error: vout_probe: no such vector.' in tran1.sp; see *trim_error.log}
 
 # whole bench on written logs
-set blocks {model_baseband trim_model_baseband.log model_mixer trim_model_mixer.log model_sweep trim_model_sweep.log
+set blocks {model_baseband trim_model_baseband.log model_mixer trim_model_mixer.log model_two_tone trim_model_two_tone.log
     model_mixer/model_switch.txt trim_model_switch.txt model_mixer/model_gates.txt trim_model_gates.txt
-    model_sweep/model_sweep.txt trim_model_sweep.txt}
+    model_two_tone/model_tones_low.txt trim_model_tones_low.txt model_two_tone/model_tones_high.txt trim_model_tones_high.txt
+    model_two_tone/model_limit.txt trim_model_limit.txt}
 set known [list tran1 trim_tran1.log comparator trim_comparator.log tran2 trim_tran2.log {*}$blocks]
 
 test trim-8.1 {figures printed by the bench} -body {
@@ -371,8 +372,8 @@ model_baseband analysis_s 0.687
 model_baseband elapsed_s 1.218
 model_mixer analysis_s 1.983
 model_mixer elapsed_s 2.26
-model_sweep analysis_s 4.021
-model_sweep elapsed_s 4.535
+model_two_tone analysis_s 11.62
+model_two_tone elapsed_s 12.31
 tran2 analysis_s 29.93
 tran2 elapsed_s 30.2
 }
@@ -399,10 +400,10 @@ test trim-8.13 {refresh held low in every deck, decision time about the offset a
 test trim-8.14 {the search takes the sample's block decks, not a typical set} -body {
     lassign [bench $known] status output message out
     set arguments [read_arguments [file join $out model.args]]
-    lmap key {a0 rf_diff cf_diff c_node tau_zero tau_one tau_two k_mix q_port noise_density k3 cmp_delay_ns r_mix cmp_offset seed} {
+    lmap key {a0 rf_diff cf_diff c_node tau_zero tau_one tau_two k_mix q_port noise_density k3 v_limit cmp_delay_ns r_mix cmp_offset seed} {
         format "%s %.6g" $key [dict get $arguments $key]
     }
-} -result {{a0 1000} {rf_diff 2000} {cf_diff 4e-12} {c_node 1e-11} {tau_zero 5.00012e-09} {tau_one 1.50001e-06} {tau_two 0} {k_mix 0.636624} {q_port 0.666667} {noise_density 2e-09} {k3 -0.012} {cmp_delay_ns 2.1} {r_mix 219.756} {cmp_offset 0.0006} {seed 1}}
+} -result {{a0 1000} {rf_diff 2000} {cf_diff 4e-12} {c_node 1e-11} {tau_zero 5.00012e-09} {tau_one 1.50001e-06} {tau_two 0} {k_mix 0.636624} {q_port 0.666667} {noise_density 2e-09} {k3 -0.0120024} {v_limit 0.835724} {cmp_delay_ns 2.1} {r_mix 219.756} {cmp_offset 0.0006} {seed 1}}
 
 # model parameters from the sample's dc figures, checked against the model's own relations
 proc model_figures {arguments} {
@@ -601,36 +602,60 @@ test trim-12.9 {baseband log without a capacitance} -body {
     baseband_parameters [dict remove [two_poles 1.5e-6 2e-8] cbb2_pf] 1e6
 } -returnCodes error -errorCode TRIM -result {model_baseband printed no cbb2_pf}
 
-test trim-12.10 {third-order term of the static transfer, even part left out} -body {
-    format %.6f [third_order [case_table trim_model_sweep.txt 11]]
-} -result -0.012000
+# the cases hold y + k3 y^3 with k3 = -0.012 for two tones of 50 and 88.9 mV at y
+proc cubic_term {a k3} {
+    return [expr {$k3 * $a ** 3 / ($a + 2.25 * $k3 * $a ** 3) ** 3}]
+}
 
-test trim-12.11 {sweep not symmetric about zero} -body {
-    third_order [lrange [case_table trim_model_sweep.txt 11] 1 end]
-} -returnCodes error -errorCode TRIM -result {the sweep is not symmetric about zero}
+test trim-12.10 {third-order term of an on-state two-tone} -body {
+    set found {}
+    foreach {level a} {low 0.05 high 0.0889} {
+        set tones [two_tone [case_table trim_model_tones_$level.txt 2000]]
+        lappend found [format %.8f [dict get $tones k3]] [format %.8f [cubic_term $a -0.012]] \
+            [format %.6f [dict get $tones product_v]] [format %.6f [expr {0.75 * 0.012 * $a ** 3}]]
+    }
+    set found
+} -result {-0.01200243 -0.01200243 0.000001 0.000001 -0.01200769 -0.01200769 0.000006 0.000006}
 
-test trim-12.12 {static transfer with no gain} -body {
-    third_order [lmap row [case_table trim_model_sweep.txt 11] {list [lindex $row 0] [expr {-[lindex $row 0]}]}]
-} -returnCodes error -errorCode TRIM -match glob -result {static gain of -0.5* from the sweep: the baseband does not amplify}
+test trim-12.11 {expanding third-order term keeps its sign} -body {
+    set rows [lmap row [case_table trim_model_tones_low.txt 2000] {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
+    format %.8f [dict get [two_tone $rows] k3]
+} -result -0.01200243
 
-test trim-12.13 {dac bits in amperes} -body {
+test trim-12.12 {output limit inside the sweep, one decibel of compression at the output found} -body {
+    set points [lmap row [case_table trim_model_limit.txt 51] {list [expr {2 * [lindex $row 0]}] [lindex $row 1]}]
+    set limit [output_limit [case_table trim_model_limit.txt 51]]
+    set gain [expr {[tone_through $points 1e-4] / 1e-4}]
+    set amplitude [expr {[dict get $limit compression_v] / $gain}]
+    list [format %.5f [dict get $limit v_limit]] [format %.3f [expr {20 * log10([tone_through $points $amplitude] / ($gain * $amplitude))}]]
+} -result {0.83572 -1.000}
+
+test trim-12.13 {output still rising at the end of the sweep} -body {
+    output_limit [lrange [case_table trim_model_limit.txt 51] 40 60]
+} -returnCodes error -errorCode TRIM -result {the output reaches its extreme at the end of the sweep, not inside it}
+
+test trim-12.14 {two-tone record without samples in the window} -body {
+    two_tone [lrange [case_table trim_model_tones_low.txt 2000] 0 500]
+} -returnCodes error -errorCode TRIM -result {the record holds 501 samples from 2e-6 to 7e-6 s}
+
+test trim-12.15 {dac bits in amperes} -body {
     set values {dac_code0_ua -200 dac_bit0_ua 6.25 dac_bit1_ua 12.5 dac_bit2_ua 25 dac_bit3_ua 50 dac_bit4_ua 100 dac_bit5_ua 200}
     lmap {key value} [dac_parameters $values] {format "%s %.4g" $key $value}
 } -result {{dac_code0 -0.0002} {dac_bit0 6.25e-06} {dac_bit1 1.25e-05} {dac_bit2 2.5e-05} {dac_bit3 5e-05} {dac_bit4 0.0001} {dac_bit5 0.0002}}
 
-test trim-12.14 {dac log without a bit} -body {
+test trim-12.16 {dac log without a bit} -body {
     dac_parameters {dac_code0_ua -200 dac_bit0_ua 6.25 dac_bit1_ua 12.5 dac_bit2_ua 25 dac_bit4_ua 100 dac_bit5_ua 200}
 } -returnCodes error -errorCode TRIM -result {dac printed no dac_bit3_ua}
 
-test trim-12.15 {garbled table} -body {
+test trim-12.17 {garbled table} -body {
     case_table trim_model_switch_garbled.txt 20
 } -returnCodes error -errorCode TRIM -match glob -result {' 6.3000000000e-01 O.0000000000e+00' in */trim_model_switch_garbled.txt is not numeric}
 
-test trim-12.16 {table shorter than wanted, and no table} -body {
-    list [catch {case_table trim_model_sweep.txt 30} first] $first [catch {case_table trim_model_none.txt 1} second] $second
-} -match glob -result {1 {*/trim_model_sweep.txt holds 21 rows, fewer than 30} 1 {no data in */trim_model_none.txt}}
+test trim-12.18 {table shorter than wanted, and no table} -body {
+    list [catch {case_table trim_model_limit.txt 200} first] $first [catch {case_table trim_model_none.txt 1} second] $second
+} -match glob -result {1 {*/trim_model_limit.txt holds 101 rows, fewer than 200} 1 {no data in */trim_model_none.txt}}
 
-test trim-12.17 {parameter table in order, rsw_ohm printed only} -body {
+test trim-12.19 {parameter table in order, rsw_ohm printed only} -body {
     set parameters {}
     parameter rsw_ohm 30.0 ohm "switch"
     parameter k_mix 0.69 "" "mixer"
@@ -638,7 +663,7 @@ test trim-12.17 {parameter table in order, rsw_ohm printed only} -body {
     list [parameter_dict] [parameter_value a0] [parameter_table]
 } -result {{k_mix 0.69 a0 719.5} 719.5 {{parameter rsw_ohm        30             ohm      switch} {parameter k_mix          0.69                    mixer} {parameter a0             719.5                   ota}}}
 
-test trim-12.18 {parameter not in the table} -body {
+test trim-12.20 {parameter not in the table} -body {
     set parameters {}
     parameter_value k3
 } -returnCodes error -errorCode TRIM -result {no model parameter k3}

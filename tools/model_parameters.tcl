@@ -1,5 +1,4 @@
 package require math::complexnumbers
-package require math::linearalgebra
 
 # parameter table, in the order of the model's argument file
 set parameters {}
@@ -223,28 +222,113 @@ proc baseband_parameters {values f_if} {
     return $result
 }
 
-# third-order term: odd part of the static transfer, fitted with a1 x + a3 x^3 + a5 x^5
-proc third_order {points} {
-    set rows {}
-    set targets {}
-    set count [llength $points]
-    for {set index 0} {$index < $count / 2} {incr index} {
-        set emf [expr {2 * [lindex $points end-$index 0]}]
-        if {abs($emf + 2 * [lindex $points $index 0]) > 1e-9} {
-            fail "the sweep is not symmetric about zero"
+# phasor of one column of a uniform record at each frequency, over [from, to)
+proc phasors {rows column frequencies from to} {
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach frequency $frequencies {
+        set re 0.0
+        set im 0.0
+        set count 0
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time < $from - 1e-12 || $time >= $to - 1e-12} {
+                continue
+            }
+            set phase [expr {2 * $pi * $frequency * $time}]
+            set re [expr {$re + [lindex $row $column] * cos($phase)}]
+            set im [expr {$im - [lindex $row $column] * sin($phase)}]
+            incr count
         }
-        set odd [expr {([lindex $points end-$index 1] - [lindex $points $index 1]) / 2}]
-        lappend rows [list $emf [expr {$emf ** 3}] [expr {$emf ** 5}]]
-        lappend targets $odd
+        if {$count < 1000} {
+            fail "the record holds $count samples from $from to $to s"
+        }
+        lappend result [expr {2 * $re / $count}] [expr {2 * $im / $count}]
     }
-    if {[llength $rows] < 3} {
-        fail "the sweep holds [llength $rows] pairs about zero, fewer than the three terms of the fit"
+    return $result
+}
+
+# tones at 1.0 and 1.2 MHz, products at 0.8 and 1.4 MHz, one common period of 5 us after 2 us.
+# The third-order term is the one that makes vout = y + k3 y^3 give the mean product for the mean tone,
+# its sign that of the product against the tones' phases.
+proc two_tone {rows} {
+    lassign [phasors $rows 1 {1.0e6 1.2e6 0.8e6 1.4e6} 2e-6 7e-6] re1 im1 re2 im2 re_low im_low re_high im_high
+    set tone [expr {(hypot($re1, $im1) + hypot($re2, $im2)) / 2}]
+    set product [expr {(hypot($re_low, $im_low) + hypot($re_high, $im_high)) / 2}]
+    if {$tone <= 0 || $product <= 0} {
+        fail "the two-tone record holds no tones"
     }
-    lassign [math::linearalgebra::leastSquaresSVD $rows $targets] a1 a3 a5
-    if {$a1 <= 1} {
-        fail "static gain of $a1 from the sweep: the baseband does not amplify"
+
+    # 2 f1 - f2 against 2 phi1 - phi2, 2 f2 - f1 against 2 phi2 - phi1
+    set phase1 [expr {atan2($im1, $re1)}]
+    set phase2 [expr {atan2($im2, $re2)}]
+    set alignment [expr {hypot($re_low, $im_low) * cos(atan2($im_low, $re_low) - 2 * $phase1 + $phase2)
+                         + hypot($re_high, $im_high) * cos(atan2($im_high, $re_high) - 2 * $phase2 + $phase1)}]
+    set sign [expr {$alignment < 0 ? -1.0 : 1.0}]
+    return [dict create tone_v $tone product_v $product k3 [expr {$sign * 4.0 * $product / (3.0 * $tone ** 3)}]]
+}
+
+# fundamental of each of two equal tones of amplitude a through a static transfer, on a grid of phases
+proc tone_through {points amplitude} {
+    set pi [expr {acos(-1)}]
+    set steps 64
+    set sum 0.0
+    for {set first 0} {$first < $steps} {incr first} {
+        set angle [expr {2 * $pi * ($first + 0.5) / $steps}]
+        for {set second 0} {$second < $steps} {incr second} {
+            set input [expr {$amplitude * (cos($angle) + cos(2 * $pi * ($second + 0.5) / $steps))}]
+            set sum [expr {$sum + [interpolate $points $input] * cos($angle)}]
+        }
     }
-    return [expr {$a3 / $a1 ** 3}]
+    return [expr {2 * $sum / $steps ** 2}]
+}
+
+proc interpolate {points x} {
+    set first [lindex $points 0 0]
+    set step [expr {[lindex $points 1 0] - $first}]
+    set position [expr {($x - $first) / $step}]
+    if {$position < 0 || $position > [llength $points] - 1} {
+        fail "two tones of [format %.4g $x] V leave the sweep"
+    }
+    set index [expr {min(int($position), [llength $points] - 2)}]
+    set fraction [expr {$position - $index}]
+    return [expr {(1 - $fraction) * [lindex $points $index 1] + $fraction * [lindex $points $index+1 1]}]
+}
+
+# output limit and the 1 dB two-tone compression from the static transfer against the emf. The
+# compression is given as the output that the small-signal gain would give there, so that the model
+# records can refer it to their own input.
+proc output_limit {sweep} {
+    set points [lmap row $sweep {list [expr {2 * [lindex $row 0]}] [lindex $row 1]}]
+    set values [lmap row $points {lindex $row 1}]
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    foreach end {0 end} {
+        if {[lindex $values $end] == $high || [lindex $values $end] == $low} {
+            fail "the output reaches its extreme at the end of the sweep, not inside it"
+        }
+    }
+    set limit [expr {min($high, -$low)}]
+
+    set small [expr {1e-3 * [lindex $points end 0]}]
+    set gain [expr {[tone_through $points $small] / $small}]
+    if {$gain <= 1} {
+        fail "static gain of $gain from the sweep: the baseband does not amplify"
+    }
+    set lower $small
+    set upper [expr {[lindex $points end 0] / 2}]
+    if {[tone_through $points $upper] / ($gain * $upper) > 10 ** (-1 / 20.0)} {
+        fail "two tones of [format %.4g $upper] V across the sweep compress by less than 1 dB"
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[tone_through $points $middle] / ($gain * $middle) > 10 ** (-1 / 20.0)} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [dict create v_limit $limit compression_v [expr {$gain * ($lower + $upper) / 2}]]
 }
 
 # trim dac and comparator
@@ -259,7 +343,7 @@ proc dac_parameters {values} {
 
 # runs
 
-# mixer, baseband and static transfer from the model decks. The switches are measured at the
+# mixer, baseband and linearity from the model decks. The switches are measured at the
 # receiver's baseband level, because their gate drive sets the conductance.
 proc block_parameters {f_lo f_if ra} {
     global dir env
@@ -287,9 +371,34 @@ proc block_parameters {f_lo f_if ra} {
     }
     parameter noise_density [dict get $cell noise_density] V/rtHz "model_baseband.sp: .noise at 1 MHz over the emf to output gain"
 
-    block_deck model_sweep
-    set points [table [file join $dir model_sweep model_sweep.txt] 11]
-    parameter k3 [third_order $points] 1/V^2 "model_sweep.sp: static transfer of the on-state network, odd part"
+    linearity_parameters [value $baseband bb_dc model_baseband]
+}
+
+# on-state network at the if: two tones well below compression, then the output limit. The transistors'
+# figures are kept for the model bench to compare with.
+set two_tone_dbm {-40.0 -35.0}
+set transistor_tones {}
+
+proc linearity_parameters {v_bb} {
+    global dir two_tone_dbm transistor_tones
+    lassign $two_tone_dbm low_dbm high_dbm
+    block_deck model_two_tone [list v_bb $v_bb low_dbm $low_dbm high_dbm $high_dbm]
+    foreach level {low high} {
+        set tones($level) [two_tone [table [file join $dir model_two_tone model_tones_$level.txt] 2000]]
+    }
+    set limit [output_limit [table [file join $dir model_two_tone model_limit.txt] 51]]
+
+    set source "model_two_tone.sp: on-state two tones of $low_dbm dBm at the if"
+    parameter k3 [dict get $tones(low) k3] 1/V^2 $source
+    set source "model_two_tone.sp: static transfer of the on-state network past the clip"
+    parameter v_limit [dict get $limit v_limit] V $source
+    parameter compression_v [dict get $limit compression_v] V $source
+
+    set transistor_tones [dict create low_dbm $low_dbm high_dbm $high_dbm]
+    foreach level {low high} {
+        dict set transistor_tones ${level}_tone_v [dict get $tones($level) tone_v]
+        dict set transistor_tones ${level}_product_v [dict get $tones($level) product_v]
+    }
 }
 
 proc dac_block {} {
