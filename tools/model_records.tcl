@@ -28,7 +28,11 @@ set residual_limit_mv 2.0
 
 set vvp [file join $work popmix_model.vvp]
 compile_model $vvp
-set plusargs [lmap {name value} [read_arguments $parameters] {string cat + $name = $value}]
+set typical [read_arguments $parameters]
+if {![dict exists $typical compression_v]} {
+    fail "$parameters gives no +compression_v"
+}
+set plusargs [lmap {name value} $typical {string cat + $name = $value}]
 
 proc model_run {mode args} {
     global vvp plusargs work
@@ -48,6 +52,10 @@ for {set n 0} {[dict exists $levels level${n}_level_dbm]} {incr n} {
 if {[llength $sweep] < 3} {
     fail "the two-tone sweep gave [llength $sweep] levels"
 }
+
+# the transistors' compression referred to the input by the small-signal gain of the lowest level
+lassign [lindex $sweep 0] first_input first_fundamental
+set compression_dbm [expr {20 * log10([dict get $typical compression_v]) - ($first_fundamental - $first_input)}]
 
 # long spectrum of the output with two tones
 set record [file join $work record.txt]
@@ -103,8 +111,9 @@ lappend lines "This file is written by tools/model_records.tcl (\`make model-rec
 
 lappend lines "Two-tone sweep" "--------------" ""
 lappend lines "Two tones of equal available power at 1.0 and 1.2 MHz from the LO, 20 us windows, third-order products at 0.8 and 1.4 MHz, the noise floor read in the empty bin at 1.7 MHz. The IIP3 column is the level plus half the distance from the fundamental to the products. Where the products lie within 20 dB of the floor the IIP3 is not meaningful, and the slope column shows it." ""
+lappend lines [format "Rows marked compressed lie at or above %.1f dBm a tone, where the transistors' outputs compress by 1 dB. The model bench at tt finds that point on the static transfer of the on-state network swept past the clip (model_two_tone.sp) and carries its output, as the small-signal gain would give it, in +compression_v (%.3f V a tone). The level is that output less the model's small-signal gain in the first row. Above it the model's hard output limit stands in for the transistors' clipping, so neither the products nor the IIP3 of those rows describe the receiver." $compression_dbm [dict get $typical compression_v]] ""
 lappend lines ".. list-table::" "   :header-rows: 1" ""
-lappend lines [row "Tone level, dBm" "Fundamental, dBV" "IM3, dBV" "Floor, dBV" "IM3 above floor, dB" "IIP3, dBm" "IM3 slope, dB/dB"]
+lappend lines [row "Tone level, dBm" "Fundamental, dBV" "IM3, dBV" "Floor, dBV" "IM3 above floor, dB" "IIP3, dBm" "IM3 slope, dB/dB" "Compressed"]
 set previous {}
 foreach entry $sweep {
     lassign $entry input fundamental product floor iip3
@@ -113,7 +122,8 @@ foreach entry $sweep {
         set slope [format %.2f [expr {($product - [lindex $previous 2]) / ($input - [lindex $previous 0])}]]
     }
     lappend lines [row [format %.1f $input] [format %.2f $fundamental] [format %.2f $product] [format %.2f $floor] \
-        [format %.1f [expr {$product - $floor}]] [format %.2f $iip3] $slope]
+        [format %.1f [expr {$product - $floor}]] [format %.2f $iip3] $slope \
+        [expr {$input >= $compression_dbm - 1e-9 ? "compressed" : ""}]]
     set previous $entry
 }
 lappend lines ""
