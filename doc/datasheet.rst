@@ -261,7 +261,7 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 82bbc72. 
      - 13 offsets at the OTA input, trim_sweep bench
      - model
 
-The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a static sweep of the on-state network on transistors. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
+The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a two-tone on the on-state network on transistors (LO static, one switch pair on) and whose output limit comes from a static sweep of that network past the clip, both at the same corner. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
 
 Calibration sequence
 --------------------
@@ -304,7 +304,7 @@ What is not signed off
 - The noise figures are estimates from .noise on the on-state network, not a periodic noise analysis. The stretch goal of 6 dB at tt is missed (7.07 dB).
 - Wire and contact resistance are not extracted. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm target of the quad and an LO crossing of 1.03 V at tt against 1.0 V.
 - The LO chain, baseband passives, trim DAC, comparator and bias are not drawn. They are simulated as schematics with estimated wire loads.
-- The IIP3 is a model figure. No transistor two-tone run was made.
+- The IIP3 is a model figure. The transistor two-tone of the benches is made on the on-state network, not with the LO running.
 - popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations, zero errors in Magic's full DRC of the routed GDS and non-negative slack at slow and fast with a 5% derate. LVS of its GDS is not judged, because the flow's own LVS step fails as installed. The routed netlist passes the logic benches with the kit's functional cell models, without timing.
 - The outputs were not characterised with any load beyond the comparator.
 - The crossed corners (ss and ff at the opposite supply, temperature and passive corners) were run outside the continuous integration and are recorded in the design notes.
