@@ -2,7 +2,7 @@ popmix model: on-state two-tone and output limit
 .include cells/popmix.spice
 .option klu
 
-.param v_bb=0.5 low_dbm=-40 high_dbm=-35
+* v_bb, low_dbm and high_dbm come from the model bench
 .csparam low_dbm={low_dbm}
 .csparam high_dbm={high_dbm}
 

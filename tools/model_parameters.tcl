@@ -376,7 +376,7 @@ proc block_parameters {f_lo f_if ra} {
 
 # on-state network at the if: two tones well below compression, then the output limit. The transistors'
 # figures are kept for the model bench to compare with.
-set two_tone_dbm {-40.0 -35.0}
+set two_tone_dbm {-43.0 -38.0}
 set transistor_tones {}
 
 proc linearity_parameters {v_bb} {
