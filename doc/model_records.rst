@@ -8,6 +8,8 @@ Two-tone sweep
 
 Two tones of equal available power at 1.0 and 1.2 MHz from the LO, 20 us windows, third-order products at 0.8 and 1.4 MHz, the noise floor read in the empty bin at 1.7 MHz. The IIP3 column is the level plus half the distance from the fundamental to the products. Where the products lie within 20 dB of the floor the IIP3 is not meaningful, and the slope column shows it.
 
+Rows marked compressed lie at or above -22.0 dBm a tone, where the transistors' outputs compress by 1 dB. The model bench at tt finds that point on the static transfer of the on-state network swept past the clip (model_two_tone.sp) and carries its output, as the small-signal gain would give it, in +compression_v (0.634 V a tone). The level is that output less the model's small-signal gain in the first row. Above it the model's hard output limit stands in for the transistors' clipping, so neither the products nor the IIP3 of those rows describe the receiver.
+
 .. list-table::
    :header-rows: 1
 
@@ -18,111 +20,127 @@ Two tones of equal available power at 1.0 and 1.2 MHz from the LO, 20 us windows
      - IM3 above floor, dB
      - IIP3, dBm
      - IM3 slope, dB/dB
+     - Compressed
    * - -45.0
      - -26.97
-     - -94.36
+     - -94.00
      - -95.83
-     - 1.5
-     - -11.31
+     - 1.8
+     - -11.49
+     - 
      - 
    * - -42.5
      - -24.47
-     - -105.17
+     - -102.59
      - -106.19
-     - 1.0
-     - -2.15
-     - -4.33
+     - 3.6
+     - -3.44
+     - -3.44
+     - 
    * - -40.0
      - -21.97
-     - -95.02
-     - -99.70
-     - 4.7
-     - -3.48
-     - 4.06
+     - -93.24
+     - -99.71
+     - 6.5
+     - -4.37
+     - 3.74
+     - 
    * - -37.5
-     - -19.47
-     - -94.20
+     - -19.48
+     - -90.12
      - -105.03
-     - 10.8
-     - -0.14
-     - 0.33
+     - 14.9
+     - -2.18
+     - 1.25
+     - 
    * - -35.0
      - -16.98
-     - -94.04
-     - -112.09
-     - 18.1
-     - 3.53
-     - 0.06
+     - -86.43
+     - -112.14
+     - 25.7
+     - -0.27
+     - 1.47
+     - 
    * - -32.5
-     - -14.48
-     - -84.25
-     - -100.54
-     - 16.3
-     - 2.38
-     - 3.92
+     - -14.49
+     - -77.91
+     - -100.56
+     - 22.6
+     - -0.79
+     - 3.41
+     - 
    * - -30.0
-     - -11.98
-     - -76.97
-     - -105.30
-     - 28.3
-     - 2.49
-     - 2.91
+     - -12.00
+     - -70.50
+     - -105.34
+     - 34.8
+     - -0.75
+     - 2.96
+     - 
    * - -27.5
-     - -9.50
-     - -69.43
-     - -96.61
-     - 27.2
-     - 2.47
-     - 3.02
+     - -9.53
+     - -62.98
+     - -96.66
+     - 33.7
+     - -0.77
+     - 3.01
+     - 
    * - -25.0
-     - -7.02
-     - -61.74
-     - -99.26
-     - 37.5
-     - 2.36
-     - 3.08
+     - -7.07
+     - -55.39
+     - -99.33
+     - 43.9
+     - -0.84
+     - 3.04
+     - 
    * - -22.5
-     - -4.55
-     - -54.28
-     - -100.88
-     - 46.6
-     - 2.36
-     - 2.98
+     - -5.12
+     - -31.60
+     - -99.09
+     - 67.5
+     - -9.26
+     - 9.52
+     - 
    * - -20.0
-     - -2.12
-     - -46.83
-     - -100.65
-     - 53.8
-     - 2.35
-     - 2.98
+     - -4.06
+     - -21.92
+     - -99.63
+     - 77.7
+     - -11.07
+     - 3.87
+     - compressed
    * - -17.5
-     - 0.26
-     - -39.32
-     - -102.14
-     - 62.8
-     - 2.29
-     - 3.00
+     - -3.46
+     - -17.63
+     - -103.24
+     - 85.6
+     - -10.42
+     - 1.72
+     - compressed
    * - -15.0
-     - 2.54
-     - -31.82
-     - -102.73
-     - 70.9
-     - 2.18
-     - 3.00
+     - -3.10
+     - -15.41
+     - -110.64
+     - 95.2
+     - -8.84
+     - 0.89
+     - compressed
    * - -12.5
-     - 4.65
-     - -24.33
-     - -109.43
-     - 85.1
-     - 1.99
-     - 3.00
+     - -2.91
+     - -14.28
+     - -108.24
+     - 94.0
+     - -6.81
+     - 0.45
+     - compressed
    * - -10.0
-     - 6.39
-     - -16.82
-     - -103.90
-     - 87.1
-     - 1.61
-     - 3.00
+     - -2.77
+     - -13.38
+     - -112.42
+     - 99.0
+     - -4.69
+     - 0.36
+     - compressed
 
 Long spectrum
 -------------
@@ -135,165 +153,165 @@ Output spectrum with two tones of -25 dBm each at 1.0 and 1.2 MHz, 200 us sample
    * - Frequency, MHz
      - Output, dBV
    * - 0.05
-     - -114.54
+     - -114.64
    * - 0.10
-     - -106.56
+     - -106.63
    * - 0.15
-     - -114.63
+     - -114.65
    * - 0.20
-     - -94.03
+     - -87.13
    * - 0.25
-     - -107.75
+     - -107.84
    * - 0.30
-     - -106.52
+     - -106.53
    * - 0.35
-     - -109.36
+     - -109.41
    * - 0.45
-     - -108.75
+     - -108.82
    * - 0.50
-     - -112.84
+     - -112.90
    * - 0.60
-     - -108.88
+     - -108.89
    * - 0.65
-     - -118.28
+     - -118.40
    * - 0.70
-     - -104.31
+     - -104.39
    * - 0.75
-     - -112.58
+     - -112.66
    * - 0.80
-     - -61.69
+     - -55.32
    * - 0.85
-     - -112.81
+     - -112.95
    * - 1.00
-     - -6.92
+     - -6.97
    * - 1.05
-     - -115.27
+     - -115.36
    * - 1.10
-     - -112.42
+     - -112.54
    * - 1.15
-     - -113.19
+     - -113.22
    * - 1.20
-     - -7.12
+     - -7.17
    * - 1.30
-     - -108.56
+     - -108.65
    * - 1.35
-     - -111.80
+     - -111.88
    * - 1.40
-     - -61.89
+     - -55.51
    * - 1.45
-     - -112.36
+     - -112.44
    * - 1.60
-     - -113.97
+     - -114.03
    * - 1.65
-     - -108.90
+     - -109.00
    * - 1.70
-     - -114.99
+     - -115.07
    * - 1.75
-     - -103.44
+     - -103.49
    * - 1.80
-     - -116.34
+     - -116.44
    * - 1.85
-     - -112.38
+     - -112.37
    * - 1.90
-     - -109.93
+     - -110.02
    * - 1.95
-     - -119.66
+     - -119.49
    * - 2.00
-     - -97.64
+     - -91.89
    * - 2.05
-     - -113.04
+     - -113.13
    * - 2.10
-     - -112.98
+     - -113.13
    * - 2.15
-     - -109.36
+     - -109.49
    * - 2.20
-     - -93.52
+     - -86.90
    * - 2.25
-     - -107.90
+     - -107.92
    * - 2.30
-     - -109.82
+     - -109.91
    * - 2.35
-     - -114.26
+     - -114.35
    * - 2.40
-     - -100.26
+     - -93.36
    * - 2.45
-     - -106.77
+     - -106.84
    * - 2.50
      - -116.18
    * - 2.55
-     - -109.95
+     - -110.05
    * - 2.60
-     - -110.33
+     - -110.40
    * - 2.65
-     - -111.56
+     - -111.63
    * - 2.70
-     - -107.36
+     - -107.37
    * - 2.75
-     - -114.51
+     - -114.64
    * - 2.85
-     - -104.19
+     - -104.26
    * - 2.90
      - -111.61
    * - 2.95
-     - -109.70
+     - -109.80
    * - 3.00
-     - -71.08
+     - -64.68
    * - 3.05
-     - -118.93
+     - -119.00
    * - 3.10
-     - -116.84
+     - -116.92
    * - 3.15
-     - -110.65
+     - -110.75
    * - 3.20
-     - -61.72
+     - -55.33
    * - 3.30
-     - -106.92
+     - -106.95
    * - 3.35
-     - -119.63
+     - -119.64
    * - 3.40
-     - -61.90
+     - -55.52
    * - 3.45
-     - -113.64
+     - -113.72
    * - 3.50
-     - -118.46
+     - -118.42
    * - 3.55
-     - -110.13
+     - -110.16
    * - 3.60
-     - -71.75
+     - -65.31
    * - 3.70
-     - -108.79
+     - -108.84
    * - 3.75
-     - -109.67
+     - -109.71
    * - 3.80
-     - -111.29
-   * - 3.85
-     - -110.70
-   * - 4.00
-     - -119.08
-   * - 4.05
-     - -110.22
-   * - 4.10
-     - -109.41
-   * - 4.15
-     - -113.74
-   * - 4.20
-     - -110.80
-   * - 4.25
-     - -113.95
-   * - 4.30
-     - -117.51
-   * - 4.35
      - -111.36
+   * - 3.85
+     - -110.81
+   * - 4.00
+     - -119.17
+   * - 4.05
+     - -110.33
+   * - 4.10
+     - -109.50
+   * - 4.15
+     - -113.78
+   * - 4.20
+     - -110.91
+   * - 4.25
+     - -113.96
+   * - 4.30
+     - -117.52
+   * - 4.35
+     - -111.38
    * - 4.45
-     - -113.34
-   * - 4.60
-     - -119.83
-   * - 4.80
-     - -112.41
-   * - 4.90
      - -113.44
+   * - 4.60
+     - -119.89
+   * - 4.80
+     - -112.45
+   * - 4.90
+     - -113.55
    * - 4.95
-     - -115.12
+     - -115.19
 
 Calibration over many offsets
 -----------------------------
@@ -321,7 +339,7 @@ The search by popmix_cal on the model, from reset, against 241 offsets at the OT
    * - -11.80
      - 63
      - 1
-     - -2.322
+     - -2.321
      - 3.325
    * - -11.70
      - 63
@@ -546,7 +564,7 @@ The search by popmix_cal on the model, from reset, against 241 offsets at the OT
    * - 11.30
      - 0
      - 1
-     - 1.824
+     - 1.823
      - 3.325
    * - 11.40
      - 0
