@@ -254,6 +254,15 @@ Switches measured at the wrong baseband level
 
 With the switch sweep and the LO transient at 0.5 V on source and drain, the model missed the transistors by 0.54 dB at ss_cold (26.83 against 27.37 dB), 0.45 dB at ss_hot and 0.41 dB at ff_cold, while tt agreed within 0.02 dB. The OTA's gain across its inputs taken from the rx run with the LO running matched the model's within 0.1%, and the mixer alone matched the relation, so the error lay between them. The receiver's baseband sits at 0.476 V at ss_cold (0.501 V at tt), not at 0.5 V, because the bias cell makes vcm as a fixed fraction of the supply (0.475 V at 1.71 V, 0.525 V at 1.89 V), and 24 mV more gate drive lowers Rsw by several percent. model_mixer.sp now holds source and drain at the baseband level that model_baseband.sp reads from the receiver's operating point. The model is then within 0.03 dB at tt, 0.04 dB at ss_cold, 0.05 dB at ss_hot and 0.12 dB at ff_cold (`signoff sim` of the model bench at each corner on the extracted core).
 
+Third-order term from a static sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's third-order term came from a static sweep of the on-state network, fitted with a cubic and a fifth-order term and kept to the cubic, and its two tones sat at -25 and -20 dBm, where the transistors clip. It gave +2.3 dBm at tt where a mixing two-tone on transistors gives -0.4 dBm. The products are made inside the OTA loop, whose gain falls from about 36 at DC to about 4 at 1 MHz, so a static sweep overstates the linearity at the IF.
+
+model_two_tone.sp now runs the on-state network (LO static, the port DC coupled at the measured baseband level) with tones at 1.0 and 1.2 MHz at -43 and -38 dBm, then a static sweep of the port 100 mV either side of zero past the outputs' clip (0.92 V at tt). The bench takes k3 from the output products at the lower level and the clip as an output limit, and fails when the products rise by more than 0.3 dB/dB away from 3 on transistors or on the model. At -40 and -35 dBm the transistors' slope was 3.38 at ff_cold, and lower pairs fell below 2.7 at ss_cold (2.6 at -50 and -45 dBm at tt, unmoved by step, reltol or vntol, cause not found). The transistors' products sit about 40 deg off the phase that a plain cubic gives at tt, and the model matches their size only.
+
+The on-state network's IIP3 is not that of the receiver. The on-state gain from the emf is about 4.4 dB higher than the mixing gain, and the products follow the output level, so the on-state IIP3 lies about 4 dB lower (-4.7 against -0.4 dBm at tt). The row model_iip3_agreement therefore compares like with like: the model run on the on-state network (the emf behind 50 ohm and two switch resistances) against the transistors' on-state two-tone at the same corner and levels. Because k3 comes from that same run, the row checks the model's on-state gain, its loop and how the term is applied, and not the mixing. The mixing is compared in the linearity records (two_tone bench at tt and ss_hot) and in one run at tt made with the model work: transistors -0.40 dBm with tones at -35 dBm (358,685 time points, 523 s of CPU), model -0.77 dBm.
+
 Logic and flow
 --------------
 
