@@ -36,8 +36,11 @@ proc sweep {bench out ats} {
     foreach at $ats {
         lappend command --at $at
     }
-    if {[catch {exec {*}$command 2>@1} text]} {
-        fail "$bench: [lindex [split $text \n] end]"
+    # signoff sim exits non-zero where a row misses, which the compressed and blocked runs do, so a run
+    # counts as done only by the figures it printed
+    catch {exec {*}$command 2>@1} text
+    if {[regexp -line {^SIGNOFF (ERROR|FAIL).*$} $text line]} {
+        fail "$bench: $line"
     }
     set runs {}
     foreach line [split $text \n] {
