@@ -325,6 +325,8 @@ Four more changes, none of which drops a row, corner, sample or LO frequency:
 
 The clean-clone run of commit 82bbc72 with these changes took 107.5 min of user CPU and 19.5 min of wall time on 8 cores, with every row met and every fault caught, within the 150 and 40 minutes of the budget. The earlier runs recorded each bench's wall time only, so the share of the saving that came from the machine's speed in that hour can't be separated for rx and trim. chain's count does not depend on it: 28,900 time points a microsecond of circuit time against 54,650 with the co-simulated RTL. A run 1.7 times slower, the spread seen from hour to hour on this machine, would take about 180 min, so the README now gives each bench's time points beside its analysis time.
 
+13. The offset searches run the model linear. With the model's third-order term taken from the on-state two-tone, trim and trim_sweep ran that deck in every sample as well, and the clean-clone run of commit 3b2cb52 took 156 min of user CPU and 26 min of wall time, over the 150 min budget: trim took 110 s of analysis a sample against 61 s, with 55,491 time points against 49,303. Its search keeps the output within about 0.2 V, where the third-order term moves it by under 1% and the clip is far away, so those two benches now set k3 to zero and the limit at twice the supply, and only the model bench runs the two-tone. The same run failed on the cmfb_sign fault, whose patch no longer applied after the OTA script's names and size comments changed. The patch was made again against both files.
+
 Drawn core and extraction
 -------------------------
 
@@ -633,7 +635,7 @@ The shortest benches were run once outside CI at six crossings of the specificat
 Linearity and blockers
 ----------------------
 
-The figures in this section come from private runs on the schematic (every block as drawn in cells/, no extraction) unless a run is named, made while the causes were looked for. The records of the extracted core at tt and ss_hot are in Linearity records, from ``make linearity``.
+The figures in this section come from private runs on the schematic (every block as in cells/, no extraction) unless a run is named, made while the causes were looked for, with the 64 um switches and 8.5 pF feedback capacitors of that time. The 76 um switches that the quad's wire resistance asked for raise the gain by about 1.2 dB, and the products follow the output level, so they lower the IIP3 by about as much. The records of the extracted core at tt and ss_hot are in Linearity records, from ``make linearity``.
 
 Where the in-band third-order products arise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -372,8 +372,6 @@ model_baseband analysis_s 0.687
 model_baseband elapsed_s 1.218
 model_mixer analysis_s 1.983
 model_mixer elapsed_s 2.26
-model_two_tone analysis_s 11.62
-model_two_tone elapsed_s 12.31
 tran2 analysis_s 29.93
 tran2 elapsed_s 30.2
 }
@@ -397,13 +395,13 @@ test trim-8.13 {refresh held low in every deck, decision time about the offset a
     set found
 } -result {1 1 1 1 1 1 1 1}
 
-test trim-8.14 {the search takes the sample's block decks, not a typical set} -body {
+test trim-8.14 {the search takes the sample's block decks, not a typical set, and runs the model linear} -body {
     lassign [bench $known] status output message out
     set arguments [read_arguments [file join $out model.args]]
     lmap key {a0 rf_diff cf_diff c_node tau_zero tau_one tau_two k_mix q_port noise_density k3 v_limit cmp_delay_ns r_mix cmp_offset seed} {
         format "%s %.6g" $key [dict get $arguments $key]
     }
-} -result {{a0 1000} {rf_diff 2000} {cf_diff 4e-12} {c_node 1e-11} {tau_zero 5.00012e-09} {tau_one 1.50001e-06} {tau_two 0} {k_mix 0.636624} {q_port 0.666667} {noise_density 2e-09} {k3 -0.0120024} {v_limit 0.835724} {cmp_delay_ns 2.1} {r_mix 219.756} {cmp_offset 0.0006} {seed 1}}
+} -result {{a0 1000} {rf_diff 2000} {cf_diff 4e-12} {c_node 1e-11} {tau_zero 5.00012e-09} {tau_one 1.50001e-06} {tau_two 0} {k_mix 0.636624} {q_port 0.666667} {noise_density 2e-09} {k3 0} {v_limit 3.6} {cmp_delay_ns 2.1} {r_mix 219.756} {cmp_offset 0.0006} {seed 1}}
 
 # model parameters from the sample's dc figures, checked against the model's own relations
 proc model_figures {arguments} {

@@ -345,7 +345,9 @@ proc dac_parameters {values} {
 
 # mixer, baseband and linearity from the model decks. The switches are measured at the
 # receiver's baseband level, because their gate drive sets the conductance.
-proc block_parameters {f_lo f_if ra} {
+# linearity 0 leaves out the on-state two-tone for the offset searches, whose output stays within about
+# 0.2 V, where the third-order term moves it by under 1% and the clip is far away
+proc block_parameters {f_lo f_if ra {linearity 1}} {
     global dir env
     set baseband [block_deck model_baseband]
     block_deck model_mixer [list f_lo $f_lo v_bb [value $baseband bb_dc model_baseband]]
@@ -371,7 +373,12 @@ proc block_parameters {f_lo f_if ra} {
     }
     parameter noise_density [dict get $cell noise_density] V/rtHz "model_baseband.sp: .noise at 1 MHz over the emf to output gain"
 
-    linearity_parameters [value $baseband bb_dc model_baseband]
+    if {$linearity} {
+        linearity_parameters [value $baseband bb_dc model_baseband]
+    } else {
+        parameter k3 0.0 1/V^2 "none: the offset search stays far below compression"
+        parameter v_limit [expr {2.0 * $env(SIGNOFF_VDD)}] V "none: twice the supply, far above the search's output"
+    }
 }
 
 # on-state network at the if: two tones well below compression, then the output limit. The transistors'

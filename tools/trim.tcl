@@ -473,7 +473,7 @@ set comparator [simulate comparator $comparator_deck]
 set cmp_offset [comparator_offset [value $comparator cmp_offset comparator] $search_bound]
 
 # the model's other parameters from the block decks of this sample
-block_parameters $f_lo $f_if $ra
+block_parameters $f_lo $f_if $ra 0
 parameter cmp_delay_ns [value $comparator cmp_delay_ns comparator] ns "comparator deck: decision time for 1 mV"
 
 # search by popmix_cal on the model, set to the figures above

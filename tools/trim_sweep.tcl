@@ -49,7 +49,7 @@ set sweep_to_mv 6.0
 set sweep_count 13
 
 # block decks, the dac bit by bit from its transistors; each search sets its own offset
-block_parameters $f_lo $f_if $ra
+block_parameters $f_lo $f_if $ra 0
 dac_block
 comparator_block
 parameter offset 0.0 V "none: each search of the sweep sets its own"
