@@ -122,7 +122,7 @@ Characterisation corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high pass
 Key parameters
 --------------
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 82bbc72. Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
+Every figure comes from the whole `.ci/run` on a clean clone of commit 166116c, except the rows marked make linearity, which come from `make linearity` on the same commit (Linearity records). Min and max are taken over the four corners, and over the LO frequencies and the 8 mismatch samples where a row has them. Typ is the tt figure, at 915 MHz where the row has LO frequencies and the mean of the samples where it has samples. Extracted core means the switch quad, the final LO inverters and the OTA from their extracted layout with the other blocks as schematic, and model means the real-number model with its parameters taken at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -135,79 +135,100 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 82bbc72. 
      - Conditions
      - Source
    * - Conversion gain, port voltage to differential output, 1 MHz IF
-     - 25.74
-     - 27.70
-     - 30.41
+     - 27.03
+     - 28.95
+     - 31.74
      - dB
      - 902, 915 and 928 MHz, four corners
      - extracted core
    * - S11 at the RF tone, LO running
-     - -22.28
-     - -22.18
-     - -12.50
+     - -23.15
+     - -23.11
+     - -11.42
      - dB
      - 902, 915 and 928 MHz, four corners
      - extracted core
    * - Supply power, LO running
-     - 10.42
-     - 10.46
-     - 10.50
+     - 10.61
+     - 10.65
+     - 10.69
      - mW
      - tt, 902 to 928 MHz
      - extracted core
    * - Baseband -3 dB bandwidth
-     - 2.245
-     - 2.804
-     - 3.749
+     - 2.252
+     - 2.857
+     - 3.904
      - MHz
      - on-state network
      - extracted core
    * - DSB noise figure at 1 MHz, estimate
-     - 5.49
-     - 7.07
-     - 8.36
+     - 5.80
+     - 7.28
+     - 8.47
      - dB
-     - on-state network, source at 290 K
+     - on-state network, source at 290 K, the quad's wiring resistance added
+     - extracted core
+   * - SSB noise figure of the one channel at 1 MHz, estimate
+     - 8.81
+     - 10.29
+     - 11.49
+     - dB
+     - the DSB figure plus 3.01 dB, because one channel at a 1 MHz IF folds the image noise onto the wanted signal
      - extracted core
    * - OTA differential loop phase margin
-     - 85.1
-     - 109.3
-     - 110.7
+     - 105.5
+     - 105.6
+     - 110.5
      - deg
-     - LO running loads
+     - LO static with one switch pair on, 50 ohm source
      - extracted core
    * - OTA common-mode loop phase margin
-     - 72.5
-     - 75.8
-     - 81.6
+     - 72.0
+     - 75.5
+     - 82.1
      - deg
-     - LO running loads
+     - LO static with one switch pair on, 50 ohm source
+     - extracted core
+   * - OTA differential loop phase margin, LO stopped
+     - 65.2
+     - 66.0
+     - 81.7
+     - deg
+     - LO static, port coupled through 100 pF
+     - extracted core
+   * - OTA common-mode loop phase margin, LO stopped
+     - 71.3
+     - 74.7
+     - 81.5
+     - deg
+     - LO static, port coupled through 100 pF
      - extracted core
    * - Start-up settling, trim DAC included
      - 463
      - 571
-     - 738
+     - 737
      - ns
      - 1 us supply and bias ramp
      - extracted core
    * - Offset before trim at the OTA input, zero trim current
-     - 0.010
-     - 0.140
-     - 0.435
+     - 0.013
+     - 0.141
+     - 0.422
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Residual offset after trim at the OTA input
-     - 0.027
-     - 0.174
-     - 0.437
+     - 0.006
+     - 0.117
+     - 0.424
      - mV
      - 8 mismatch samples a corner, LO running
      - extracted core
    * - Conversion gain after calibration from a supply ramp
-     - 25.73
-     - 27.63
-     - 30.54
+     - 27.05
+     - 28.91
+     - 31.80
      - dB
      - 915 MHz, whole receiver with popmix_cal
      - extracted core
@@ -233,35 +254,50 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 82bbc72. 
      - vdd at 1.0 V for 2 us, search started 2 us after the return
      - extracted core
    * - Output common mode, peak to peak after calibration
-     - 2.01
-     - 3.02
-     - 3.64
+     - 2.37
+     - 2.98
+     - 3.94
      - mV
      - -40 dBm tone on, strobe stopped
      - extracted core
+   * - Wanted gain lost to a -10 dBm blocker 20 MHz above the LO
+     - 3.50
+     - 4.04
+     - 4.86
+     - dB
+     - wanted tone -40 dBm, 915 MHz
+     - extracted core
    * - Model gain less transistor gain, magnitude
-     - 0.022
-     - 0.022
-     - 0.133
+     - 0.017
+     - 0.017
+     - 0.112
      - dB
      - 915 MHz, 1 MHz IF
      - model against extracted core
-   * - In-band IIP3
-     - 1.87
-     - 2.32
-     - 3.63
+   * - In-band IIP3 on the model
+     - -1.91
+     - -1.26
+     - -0.32
      - dBm
-     - two tones at 1.0 and 1.2 MHz IF, -25 and -20 dBm
+     - two tones at 1.0 and 1.2 MHz IF, -43 and -38 dBm
      - model
+   * - Model IIP3 less transistor IIP3 on the on-state network, magnitude
+     - 0.005
+     - 0.008
+     - 0.011
+     - dB
+     - LO static, two tones at 1.0 and 1.2 MHz, -43 and -38 dBm
+     - model against extracted core
    * - Residual after the search, offsets from -6 to 6 mV
-     - 0.245
-     - 0.264
-     - 0.341
+     - 0.193
+     - 0.265
+     - 0.291
      - mV
      - 13 offsets at the OTA input, trim_sweep bench
      - model
+@LINEARITY_ROWS@
 
-The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The IIP3 is taken on the real-number model, whose third-order term comes from a two-tone on the on-state network on transistors (LO static, one switch pair on) and whose output limit comes from a static sweep of that network past the clip, both at the same corner. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
+The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The quad's wiring and contact resistance (6.86 ohm a switch from its extraction with resistance) is placed in series with each conducting switch. popmix has one baseband channel, so with the LO 1 MHz from the wanted signal the image band folds onto it, and the single-sideband figure of the channel is 3 dB above the DSB figure. The loop margins with the LO running loads are taken with the LO static and one switch pair on, the 50 ohm source coupled through 318 nF, and the LO-stopped margins with the port coupled through the 100 pF of the application circuit, where the OTA's inputs see only capacitance. The in-band IIP3, compression and blocker figures on transistors come from the two_tone, rx and blocker benches with the LO running. The model's IIP3 uses a third-order term from a two-tone on the on-state network on transistors (LO static, one switch pair on) and an output limit from a static sweep of that network past the clip, both at the same corner. The on-state network's gain from the source is about 4 dB above the mixing gain, so its IIP3 lies about 4 dB lower, and model_iip3_agreement compares the model and the transistors on that network. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
 
 Calibration sequence
 --------------------
@@ -301,10 +337,10 @@ The plots are drawn by tools/datasheet_plots.tcl from the run named in each of t
 What is not signed off
 ----------------------
 
-- The noise figures are estimates from .noise on the on-state network, not a periodic noise analysis. The stretch goal of 6 dB at tt is missed (7.07 dB).
-- Wire and contact resistance are not extracted. A trial with resistance gave 39.3 ohm of switch resistance at ss_hot against the 35 ohm target of the quad and an LO crossing of 1.03 V at tt against 1.0 V.
+- The noise figures are estimates from .noise on the on-state network, not a periodic noise analysis. The stretch goal of 6 dB at tt is missed (7.28 dB).
+- The receiver's benches simulate the drawn cells with capacitance only. The quad and the final inverters meet their own rows with wire and contact resistance (32.49 ohm at ss_hot against 35 ohm, 0.981 V at tt against 1.0 V), and the noise estimate adds the quad's wiring resistance.
 - The LO chain, baseband passives, trim DAC, comparator and bias are not drawn. They are simulated as schematics with estimated wire loads.
-- The IIP3 is a model figure. The transistor two-tone of the benches is made on the on-state network, not with the LO running.
+- The in-band IIP3 is below 0 dBm on transistors and on the model, and a -10 dBm blocker 20 MHz above the LO takes 3.5 to 4.9 dB off the wanted gain against the 1 dB target. Both are listed in signoff/pending, and the design notes record the attempts to raise them. Compression, the two-tone IIP3 on transistors and the blocker sweeps were run at tt and ss_hot only.
 - popmix_cal goes through the kit's stock OpenROAD flow with zero routing violations, zero errors in Magic's full DRC of the routed GDS and non-negative slack at slow and fast with a 5% derate. LVS of its GDS is not judged, because the flow's own LVS step fails as installed. The routed netlist passes the logic benches with the kit's functional cell models, without timing.
 - The outputs were not characterised with any load beyond the comparator.
 - The crossed corners (ss and ff at the opposite supply, temperature and passive corners) were run outside the continuous integration and are recorded in the design notes.

@@ -546,6 +546,10 @@ On the receiver, which simulates the merged capacitance extraction, the wider sw
 
 The figures with resistance come from ``signoff run signoff/popmix_switch_quad.toml`` and ``signoff run signoff/popmix_lo_final.toml`` of commit 24696cd. Those without come from ``signoff sim`` of copies of the same two configurations with parasitics c, and the receiver's from ``signoff sim signoff/popmix.toml`` of rx, lo and noise after ``make extract``, on the same commit.
 
+The noise estimate puts the wiring's 6.86 ohm in series with each conducting switch of its on-state network (benches/noise.sp), which gives 8.47 dB at ss_hot against 8.13 dB without it and 8.36 dB with the 64 um switches and no wiring (``signoff sim`` of noise on commit 4b62683).
+
+The wider switches lower the source resistance that the OTA's loop sees, and the baseband bandwidth at ss_hot fell to 2.17 MHz (2.245 MHz in the clean-clone run of 82bbc72 with 64 um switches), within 10% of the 2 MHz row. The feedback capacitors went from 8.5 pF (5 units of 29 um) to 5.8 pF (3 units of 31 um), which gives 2.25 MHz at ss_hot and keeps the LO-static differential margin at 65.2 deg or more (ff_cold) against 73.9 deg before. 6.7 pF gave 2.22 MHz (``signoff sim`` of baseband, loop and loop_static at four corners from scratch copies of the baseband cell).
+
 Crossed corners
 ---------------
 
@@ -732,7 +736,7 @@ The target is a 1 dB desensitisation point of at least -10 dBm at 20 MHz at ever
 2. 240 pF with more feedback capacitance and a faster OTA: Cf of 17 pF a side gave 44.6 deg at ss_hot and a bandwidth of 2.50 MHz. With the Miller capacitors at 22 pF as well, 47.1 deg at ss_hot and 46.3 deg at ff_cold (schematic OTA), and at 16.5 pF with Cf of 13.6 pF, 43.3 and 42.4 deg. 10 ohm in series with the capacitor gave 35.0 deg.
 3. Less capacitance: 40, 60 and 90 pF across the pair gave 55.8, 50.4 and 44.6 deg at ff_cold, and 120 pF with Cf of 17 pF gave 57.3 deg and 2.28 MHz of bandwidth at ss_hot. 40 pF already takes the margin below 5 deg.
 
-None was adopted. A larger capacitor needs an OTA whose crossover stays above the Rf Cf zero with several hundred pF at its inputs, at a bandwidth that keeps the baseband row, or more output current, which gave back 1.7 of the 3.7 dB in the runs above. The blocker row of the project's own stays in signoff/pending with its figure.
+None was adopted. On the receiver as it stands, with the 76 um switches and 5.8 pF feedback capacitors, the blocker row reads 4.04 dB at tt and 3.50 to 4.86 dB over the four corners (clean-clone run of 166116c, extracted core). A larger capacitor needs an OTA whose crossover stays above the Rf Cf zero with several hundred pF at its inputs, at a bandwidth that keeps the baseband row, or more output current, which gave back 1.7 of the 3.7 dB in the runs above. The blocker row of the project's own stays in signoff/pending with its figure.
 
 First-cut targets not met
 -------------------------

@@ -129,7 +129,7 @@ set ats [list f_lo=$f_lo a_emf=[join [lmap level $compression_levels {emf $level
 set compression [sweep rx [file join $option(-out) compression] $ats]
 set two_tone [sweep two_tone [file join $option(-out) two_tone] [list p_tone=[join $tone_levels ,]]]
 set levels [concat $blocker_reference $blocker_levels]
-set ats [list reference=0 f_offset=[join $offsets ,] p_blocker=[join $levels ,]]
+set ats [list reference=0 f_offset=[join $offsets ,] a_blocker=[join [lmap level $levels {emf $level}] ,]]
 set blocker [sweep blocker [file join $option(-out) blocker] $ats]
 
 foreach corner $option(-corners) {
@@ -201,10 +201,10 @@ foreach corner $option(-corners) {
                 lappend subset $run
             }
         }
-        set reference [pick $subset p_blocker $blocker_reference wanted_mv]
+        set reference [pick $subset a_blocker [emf $blocker_reference] wanted_mv]
         set losses {}
         foreach level $blocker_levels {
-            lappend losses [expr {20 * log10($reference / [pick $subset p_blocker $level wanted_mv])}]
+            lappend losses [expr {20 * log10($reference / [pick $subset a_blocker [emf $level] wanted_mv])}]
         }
         set point [crossing $blocker_levels [lmap loss $losses {expr {-$loss}}] -1.0]
         emit ""
@@ -222,9 +222,9 @@ foreach corner $option(-corners) {
         foreach level $blocker_levels loss $losses {
             emit "   * - $level"
             emit "     - [format %.2f $loss]"
-            emit "     - [format %.1f [pick $subset p_blocker $level bb_blocker_mv]]"
-            emit "     - [format %.3f [pick $subset p_blocker $level out_peak_v]]"
-            emit "     - [format %.3f [pick $subset p_blocker $level out_low_v]] to [format %.3f [pick $subset p_blocker $level out_high_v]]"
+            emit "     - [format %.1f [pick $subset a_blocker [emf $level] bb_blocker_mv]]"
+            emit "     - [format %.3f [pick $subset a_blocker [emf $level] out_peak_v]]"
+            emit "     - [format %.3f [pick $subset a_blocker [emf $level] out_low_v]] to [format %.3f [pick $subset a_blocker [emf $level] out_high_v]]"
         }
     }
 }
