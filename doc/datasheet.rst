@@ -295,9 +295,38 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 166116c, 
      - mV
      - 13 offsets at the OTA input, trim_sweep bench
      - model
-@LINEARITY_ROWS@
+   * - In-band IIP3 on transistors
+     - -2.70
+     - -1.34
+     - -1.34
+     - dBm
+     - two tones 1.0 and 1.2 MHz above a 915 MHz LO at -40 dBm each, tt and ss_hot
+     - extracted core, make linearity
+   * - Input 1 dB compression point
+     - -19.3
+     - -19.3
+     - -18.5
+     - dBm
+     - one tone 1 MHz above a 915 MHz LO, tt and ss_hot
+     - extracted core, make linearity
+   * - Blocker 1 dB desensitisation point, 20 MHz above the LO
+     - -16.7
+     - -16.7
+     - -16.2
+     - dBm
+     - wanted tone -40 dBm, 915 MHz, tt and ss_hot
+     - extracted core, make linearity
+   * - Blocker 1 dB desensitisation point, 50 MHz above the LO
+     - -14.1
+     - -14.1
+     - -13.9
+     - dBm
+     - wanted tone -40 dBm, 915 MHz, tt and ss_hot
+     - extracted core, make linearity
 
-The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The quad's wiring and contact resistance (6.86 ohm a switch from its extraction with resistance) is placed in series with each conducting switch. popmix has one baseband channel, so with the LO 1 MHz from the wanted signal the image band folds onto it, and the single-sideband figure of the channel is 3 dB above the DSB figure. The loop margins with the LO running loads are taken with the LO static and one switch pair on, the 50 ohm source coupled through 318 nF, and the LO-stopped margins with the port coupled through the 100 pF of the application circuit, where the OTA's inputs see only capacitance. The in-band IIP3, compression and blocker figures on transistors come from the two_tone, rx and blocker benches with the LO running. The model's IIP3 uses a third-order term from a two-tone on the on-state network on transistors (LO static, one switch pair on) and an output limit from a static sweep of that network past the clip, both at the same corner. The on-state network's gain from the source is about 4 dB above the mixing gain, so its IIP3 lies about 4 dB lower, and model_iip3_agreement compares the model and the transistors on that network. The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
+The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The quad's wiring and contact resistance (6.86 ohm a switch from its extraction with resistance) is placed in series with each conducting switch. popmix has one baseband channel, so with the LO 1 MHz from the wanted signal the image band folds onto it, and the single-sideband figure of the channel is 3 dB above the DSB figure. The loop margins with the LO running loads are taken with the LO static and one switch pair on, the 50 ohm source coupled through 318 nF, and the LO-stopped margins with the port coupled through the 100 pF of the application circuit, where the OTA's inputs see only capacitance. The in-band IIP3, compression and blocker figures on transistors come from the two_tone, rx and blocker benches with the LO running. The model's IIP3 uses a third-order term from a two-tone on the on-state network on transistors (LO static, one switch pair on) and an output limit from a static sweep of that network past the clip, both at the same corner. The on-state network's gain from the source is about 4 dB above the mixing gain, so its IIP3 lies about 4 dB lower, and model_iip3_agreement compares the model and the transistors on that network. At the compression point the outputs clip near 0.9 V differential, so compression sets in well below the level that the IIP3 would suggest for a cubic. With a blocker at the 20 MHz 1 dB point the outputs stay between 0.30 and 0.72 V (tt, -15 dBm), and the loss arises in the OTA's first stage, which sees the blocker across its inputs (65 mV at -15 dBm, 126 mV at -10 dBm at tt). Linearity records holds every level of these sweeps.
+
+The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
 
 Calibration sequence
 --------------------

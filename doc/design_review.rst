@@ -280,5 +280,5 @@ The receiver as built, with every row met on the extracted core, was read again 
    * - 42
      - Compression, two-tone linearity and blockers were never run on transistors, and a -10 dBm blocker 20 MHz above the LO took 3.7 dB off the wanted gain at tt, with 121 mV of blocker across the OTA inputs.
      - high
-     - Transistor benches for the two-tone and the blocker, sweeps at tt and ss_hot in `make linearity`, and a blocker row at tt. Three attempts each to raise the IIP3 and the blocker point are recorded in the design notes (Linearity and blockers). None keeps the power and the LO-static margin, so both stay open.
-     - blocker_desensitisation at tt and the linearity records, both listed in signoff/pending while unmet.
+     - Transistor benches for the two-tone and the blocker, sweeps at tt and ss_hot in `make linearity`, and a blocker row at every corner. Three attempts each to raise the IIP3 and the blocker point are recorded in the design notes (Linearity and blockers). None keeps the power and the LO-static margin, so both stay open.
+     - blocker_desensitisation at four corners and the linearity records, both listed in signoff/pending while unmet.

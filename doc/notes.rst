@@ -261,7 +261,7 @@ The model's third-order term came from a static sweep of the on-state network, f
 
 model_two_tone.sp now runs the on-state network (LO static, the port DC coupled at the measured baseband level) with tones at 1.0 and 1.2 MHz at -43 and -38 dBm, then a static sweep of the port 100 mV either side of zero past the outputs' clip (0.92 V at tt). The bench takes k3 from the output products at the lower level and the clip as an output limit, and fails when the products rise by more than 0.3 dB/dB away from 3 on transistors or on the model. At -40 and -35 dBm the transistors' slope was 3.38 at ff_cold, and lower pairs fell below 2.7 at ss_cold (2.6 at -50 and -45 dBm at tt, unmoved by step, reltol or vntol, cause not found). The transistors' products sit about 40 deg off the phase that a plain cubic gives at tt, and the model matches their size only.
 
-The on-state network's IIP3 is not that of the receiver. The on-state gain from the emf is about 4.4 dB higher than the mixing gain, and the products follow the output level, so the on-state IIP3 lies about 4 dB lower (-4.7 against -0.4 dBm at tt). The row model_iip3_agreement therefore compares like with like: the model run on the on-state network (the emf behind 50 ohm and two switch resistances) against the transistors' on-state two-tone at the same corner and levels. Because k3 comes from that same run, the row checks the model's on-state gain, its loop and how the term is applied, and not the mixing. The mixing is compared in the linearity records (two_tone bench at tt and ss_hot) and in one run at tt made with the model work: transistors -0.40 dBm with tones at -35 dBm (358,685 time points, 523 s of CPU), model -0.77 dBm.
+The on-state network's IIP3 is not that of the receiver. The on-state gain from the emf is about 4.4 dB higher than the mixing gain, and the products follow the output level, so the on-state IIP3 lies about 4 dB lower (-4.7 against -0.4 dBm at tt). The row model_iip3_agreement therefore compares like with like: the model run on the on-state network (the emf behind 50 ohm and two switch resistances) against the transistors' on-state two-tone at the same corner and levels. Because k3 comes from that same run, the row checks the model's on-state gain, its loop and how the term is applied, and not the mixing. The mixing is compared in the linearity records (two_tone bench at tt and ss_hot) and in one run at tt made with the model work, with the 64 um switches: transistors -0.40 dBm with tones at -35 dBm (358,685 time points, 523 s of CPU), model -0.77 dBm. With the 76 um switches the transistors give -1.34 dBm at tt and -2.70 dBm at ss_hot at -40 dBm a tone (make linearity on 162fdd4), and the model -1.26 and -1.91 dBm (clean-clone run of 166116c), 0.08 and 0.79 dB apart.
 
 Logic and flow
 --------------
@@ -678,7 +678,7 @@ The stretch row asks 0 dBm of in-band IIP3 at every corner. On the schematic the
 2. Output stage current. xm3 and xm4 at 15 units in place of 10 gave -1.38 dBm on-state at tt and -1.25 at ff_cold, about +2.3 dBm mixing at both. It costs 0.85 mW, which takes the power at tt from 10.5 to about 11.4 mW, within 5% of the 12 mW limit. Halving the common-mode amplifier's tail to pay for it upset the 7.5 to 1 ratio between its diodes and the first-stage loads, and the outputs left their common mode at ss_hot and tt.
 3. Class-AB output. The output pfets' gates were AC coupled to the first-stage outputs of their own side (4 pF) and biased from the mirror gate through 1 Mohm, so that both output devices drive the load. At tt this gave -0.39 dBm on-state at no cost in power. At ff_cold ngspice found no operating point and fell back to a transient one, and the coupled gates' 4 us time constant would keep the outputs off their common mode for longer than the start-up row's 2 us.
 
-None was adopted. The IIP3 stays in signoff/pending with its figure from the two_tone bench. A class-AB output stage with a DC-coupled bias (a floating current source between the output gates) is the next step. It needs a redrawn OTA and a start-up check of its own.
+None was adopted. On the receiver as it stands, with the 76 um switches, the two_tone bench gives -1.34 dBm at tt and -2.70 dBm at ss_hot with tones at -40 dBm, and the products rise 3.07 and 3.10 dB/dB from there to -35 dBm (make linearity on 162fdd4). The IIP3 stays in signoff/pending with these figures. A class-AB output stage with a DC-coupled bias (a floating current source between the output gates) is the next step. It needs a redrawn OTA and a start-up check of its own.
 
 Blockers
 ~~~~~~~~

@@ -63,6 +63,17 @@ Rows of the project's own, from the same run:
 | wanted gain lost to a -10 dBm blocker 20 MHz above the LO (blocker_desensitisation) | at most 1 dB | 4.86 dB (3.50 best) | ff_cold | unmet, in signoff/pending |
 | Magic's full DRC errors in the routed GDS of popmix_cal (flow_drc) | 0 | 0 | | met |
 
+The transistor sweeps too long for CI come from `make linearity` on commit 162fdd4 (doc/linearity_records.rst), on the extracted core at 915 MHz:
+
+| Figure | Target | tt | ss_hot |
+|---|---|---|---|
+| in-band IIP3, two tones 1.0 and 1.2 MHz above the LO at -40 dBm each | at least 0 dBm | -1.34 dBm | -2.70 dBm |
+| input 1 dB compression point | | -19.3 dBm | -18.5 dBm |
+| blocker 1 dB desensitisation point, 20 MHz above the LO | at least -10 dBm | -16.7 dBm | -16.2 dBm |
+| blocker 1 dB desensitisation point, 50 MHz above the LO | | -14.1 dBm | -13.9 dBm |
+
+Neither target is met, and both stand in signoff/pending.
+
 Each drawn block has a configuration of its own (kind analog, the same four corners), with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and one row on the block alone. The quad and the final inverters are judged there on signoff's extraction with wire and contact resistance (parasitics rc), the OTA with capacitance only:
 
 | Block | Area | Row | Limit | Worst figure |
