@@ -17,7 +17,7 @@ popmix is the receive front end of a 902 to 928 MHz ISM radio on SKY130. A 50 oh
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 166116c (21.6 minutes of wall time, 125.0 minutes of user CPU on 8 cores). That run passed `make test`. popmix ended SIGNOFF OPEN, because its blocker row is unmet and listed in signoff/pending, and the three drawn blocks' configurations ended SIGNOFF PASS. A second run on commit df236cc, after only documents and the sweep script had changed, exited 0 in 22.0 minutes of wall time and 130.1 minutes of user CPU, with eight figures at ss_cold different in their last digits and no worst figure changed. In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 166116c (21.6 minutes of wall time, 125.0 minutes of user CPU on 8 cores). That run passed `make test`. popmix ended SIGNOFF OPEN, because its blocker row is unmet and listed in signoff/pending, and the three drawn blocks' configurations ended SIGNOFF PASS. A second run on commit df236cc, after only documents and the sweep script had changed, exited 0 in 22.0 minutes of wall time and 130.1 minutes of user CPU, with eight figures moved slightly (seven of them at ss_cold) and no worst figure changed. In those runs the switch quad, the final LO inverters and the OTA are the project's own extraction of their layout (Magic's capacitance extraction with parallel fingers merged, which signoff matches against the schematic and against Magic's wiring capacitance), and the LO chain, baseband passives, trim DAC, comparator and bias are schematic netlists with estimated wire loads. signoff's report calls such a mixed netlist "schematic", because five of its blocks are. The worst value over the corners tt, ss_cold, ss_hot and ff_cold (and over the three LO frequencies and the mismatch samples, where a row has them) is given with the place where it occurred.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
