@@ -18,6 +18,13 @@ proc fail {message} {
     exit 1
 }
 
+# running sums of two quantities under a key of a dictionary
+proc add_pair {name key first second} {
+    upvar 1 $name sums
+    lassign [expr {[dict exists $sums $key] ? [dict get $sums $key] : {0.0 0.0}}] first_sum second_sum
+    dict set sums $key [list [expr {$first_sum + $first}] [expr {$second_sum + $second}]]
+}
+
 proc number {text what} {
     set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?$} $text -> mantissa suffix]} {
@@ -198,12 +205,7 @@ foreach card $cards {
             }
             set overlap [expr {$count * $plate_overlap * $width * $length}]
             set edge [expr {$count * $plate_edge * 2 * ($width + $length)}]
-            set pair [list $open {*}[lsort $terminals]]
-            if {![dict exists $shielded $pair]} {
-                dict set shielded $pair {0.0 0.0}
-            }
-            lassign [dict get $shielded $pair] overlap_sum edge_sum
-            dict set shielded $pair [list [expr {$overlap_sum + $overlap}] [expr {$edge_sum + $edge}]]
+            add_pair shielded [list $open {*}[lsort $terminals]] $overlap $edge
         }
         set ends [expr {$kind eq "resistor" ? [lsort [lrange $terminals 0 1]] : $terminals}]
         set key [list $open $letter [string tolower $model] $ends [lrange $terminals 2 end] $shape]
@@ -250,11 +252,7 @@ foreach card $cards {
         set share [list [expr {$count * [lindex [dict get $values $area] 1]}] \
             [expr {$count * [lindex [dict get $values $perimeter] 1]}]]
         set place [list $open $node]
-        if {![dict exists $diffusion $place]} {
-            dict set diffusion $place {0.0 0.0}
-        }
-        lassign [dict get $diffusion $place] area_sum perimeter_sum
-        dict set diffusion $place [list [expr {$area_sum + [lindex $share 0]}] [expr {$perimeter_sum + [lindex $share 1]}]]
+        add_pair diffusion $place {*}$share
         if {$drain eq $source} {
             if {$flipped} {
                 set side [expr {$side eq "ad" ? "as" : "ad"}]
