@@ -160,7 +160,7 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 166116c, 
      - 2.857
      - 3.904
      - MHz
-     - on-state network
+     - on-state network, gain from the 50 ohm source's EMF
      - extracted core
    * - DSB noise figure at 1 MHz, estimate
      - 5.80
@@ -324,6 +324,8 @@ Every figure comes from the whole `.ci/run` on a clean clone of commit 166116c, 
      - wanted tone -40 dBm, 915 MHz, tt and ss_hot
      - extracted core, make linearity
 
+The bandwidth is taken on the gain from the source's EMF. The gain from the port voltage falls faster with the IF, because the port voltage rises as the baseband's input impedance grows.
+
 The noise figure is an estimate from .noise on the on-state network (one switch pair held on, the source at 290 K) with the switch term, because ngspice has no periodic noise analysis. The quad's wiring and contact resistance (6.86 ohm a switch from its extraction with resistance) is placed in series with each conducting switch. popmix has one baseband channel, so with the LO 1 MHz from the wanted signal the image band folds onto it, and the single-sideband figure of the channel is 3 dB above the DSB figure. The loop margins with the LO running loads are taken with the LO static and one switch pair on, the 50 ohm source coupled through 318 nF, and the LO-stopped margins with the port coupled through the 100 pF of the application circuit, where the OTA's inputs see only capacitance. The in-band IIP3, compression and blocker figures on transistors come from the two_tone, rx and blocker benches with the LO running. The model's IIP3 uses a third-order term from a two-tone on the on-state network on transistors (LO static, one switch pair on) and an output limit from a static sweep of that network past the clip, both at the same corner. The on-state network's gain from the source is about 4 dB above the mixing gain, so its IIP3 lies about 4 dB lower, and model_iip3_agreement compares the model and the transistors on that network. At the compression point the outputs clip near 0.9 V differential, so compression sets in well below the level that the IIP3 would suggest for a cubic. With a blocker at the 20 MHz 1 dB point the outputs stay between 0.30 and 0.72 V (tt, -15 dBm), and the loss arises in the OTA's first stage, which sees the blocker across its inputs (65 mV at -15 dBm, 126 mV at -10 dBm at tt). Linearity records holds every level of these sweeps.
 
 The model's longer records, a two-tone sweep from -45 to -10 dBm, a 200 us output spectrum and calibration against 241 offsets (at tt the search ends at code 0 or 63 with cal_sat high beyond +9.2 and -9.5 mV at the OTA input, and leaves more than 2 mV beyond about 11.5 mV of either sign), are kept in Model records.
@@ -333,7 +335,7 @@ Calibration sequence
 
 1. Apply vdd and the 50 uA bias. The trim DAC's gate filters are bypassed by a power-on delay for the first 0.8 to 1.1 us, and the receiver settles within the start-up time above, trim DAC included.
 2. Release rst_n. trim is 32, cal_done and cal_sat are low.
-3. Start the LO and raise cal_en at least 2 us after the supply ramp. cal_en is synchronised in two clocks. trim_refresh is then high for 16 clocks with the trim at mid-code, which settles the trim DAC's gate filters even after a supply dip. The search then tries each bit from the MSB, holds it for eight clocks and keeps or clears it from the comparator's decision. Each decision is strobed 350 ns after its trial code is set. On the real-number model a 16-code step is then within 0.024 LSB of its final value with the tt parameters and 0.082 LSB with the ss_hot ones. cmp_clk runs from the start of the search through its last decision and stays low otherwise. cal_done rises 67 clocks (3.35 us at 20 MHz) after the edge that took cal_en high.
+3. Start the LO and raise cal_en at least 2 us after the supply ramp. Keep the RF port free of signals in the band during the search, because a tone at the IF reaches the comparator and decides its trials. cal_en is synchronised in two clocks. trim_refresh is then high for 16 clocks with the trim at mid-code, which settles the trim DAC's gate filters even after a supply dip. The search then tries each bit from the MSB, holds it for eight clocks and keeps or clears it from the comparator's decision. Each decision is strobed 350 ns after its trial code is set. On the real-number model a 16-code step is then within 0.024 LSB of its final value with the tt parameters and 0.082 LSB with the ss_hot ones. cmp_clk runs from the start of the search through its last decision and stays low otherwise. cal_done rises 67 clocks (3.35 us at 20 MHz) after the edge that took cal_en high.
 4. Read cal_sat with cal_done. A high cal_sat means that the offset may lie beyond the trim range.
 5. Keep cal_en high to hold the code. A falling cal_en aborts a search and holds the code reached so far. A new rising edge starts a new search from code 32. If cal_en is already high when rst_n is released, a search starts without a new edge.
 
@@ -342,7 +344,7 @@ A supply dip does not run the power-on delay again, and the trim DAC's filters w
 Application circuit
 -------------------
 
-The RF port is AC coupled to the antenna or balun. The characterisation uses 100 pF in series with each side of a 50 ohm differential source, which passes the RF band with 1.7 ohm of reactance a side. The LO comes from a differential CMOS clock with 50 ps edges through 50 ohm. The bias is a 50 uA current into ibias. The outputs are loaded in the characterisation only by the on-chip comparator. The trim code, trim_refresh and cmp_clk go directly from popmix_cal to popmix.
+The RF port is AC coupled to the antenna or balun. Use 100 pF in series with each side of the port. The LO-stopped loop margin is lowest on fast silicon at 85 C, and 220 pF a side takes it below 55 degrees there. The characterisation uses these capacitors with a 50 ohm differential source, and they pass the RF band with 1.7 ohm of reactance a side. The LO comes from a differential CMOS clock with 50 ps edges through 50 ohm. The bias is a 50 uA current into ibias. The outputs are loaded in the characterisation only by the on-chip comparator. The trim code, trim_refresh and cmp_clk go directly from popmix_cal to popmix.
 
 Plots
 -----

@@ -24,7 +24,7 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit 166
 | conversion gain, port to differential output at 1 MHz IF | at least 20 dB | 27.03 dB (31.74 best) | ss_hot, 928 MHz | met, extracted core |
 | S11 at the RF tone, LO running | at most -8 dB | -11.42 dB (-23.15 best) | ff_cold, 902 MHz | met, extracted core |
 | power with the LO running | at most 12 mW | 10.69 mW | tt, 928 MHz | met, extracted core |
-| baseband -3 dB bandwidth | at least 2 MHz | 2.252 MHz | ss_hot | met, extracted core |
+| baseband -3 dB bandwidth, on-state network, gain from the 50 ohm source's EMF | at least 2 MHz | 2.252 MHz | ss_hot | met, extracted core |
 | OTA differential loop phase margin | at least 55 deg | 105.5 deg | ff_cold | met, extracted core |
 | OTA common-mode loop phase margin | at least 55 deg | 72.0 deg | ff_cold | met, extracted core |
 | DSB noise figure, an estimate with the quad's wiring resistance | at most 9 dB | 8.47 dB | ss_hot | met, extracted core |
